@@ -1,0 +1,93 @@
+import re
+
+import numpy as np
+
+from . import spice
+
+SLICES = 16
+CODES = 32
+COARSE = (-0.15, 0.40, 0.002)
+FINE = (-0.02, 0.02, 0.0005)
+
+
+def slice_sizes():
+    """The msb and fine comparators' parameters, in slice order, as the array instantiates them."""
+    text = (spice.ROOT / "spice/cmp_array.spice").read_text()
+    found = dict(re.findall(r"(?m)^x(msb|c\d+) \S+ \S+ \S+ \S+ \S+ \S+ cmp_slice (.*)$", text))
+    order = ["msb"] + [f"c{k}" for k in range(1, SLICES)]
+    if sorted(found) != sorted(order):
+        raise spice.SimulationError(f"spice/cmp_array.spice has comparators {sorted(found)}")
+    return [found[name] for name in order]
+
+
+def trim_levels(run, temp=None):
+    """Vcal at every trim code: the coarse ladder loaded by one trim mux set to each code."""
+    vdd = run["vdd"]
+    lines = ["* trim levels"] + spice.preamble(run, temp)
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0", f"vhigh high 0 {vdd}"]
+    lines.append("xcoarse ladder_onb " + " ".join(f"c{i}" for i in range(CODES)) + " vdd vss coarse_ladder")
+    for code in range(CODES):
+        bits = " ".join("high" if (code >> bit) & 1 else "vss" for bit in range(5))
+        lines.append(f"xtrim{code} " + " ".join(f"c{i}" for i in range(CODES)) + f" {bits} vcal{code} vdd vss trim_mux")
+        lines.append(f"cgate{code} vcal{code} vss 2f")
+    lines += [".control", "op"] + [f"echo \"vcal {code} $&v(vcal{code})\"" for code in range(CODES)] + [".endc", ".end"]
+    folder = run["folder"] / "trim_levels"
+    log = spice.run("\n".join(lines) + "\n", folder, "trim_levels")
+    found = {int(code): float(value) for code, value in re.findall(r"(?m)^vcal (\d+) (\S+)$", log)}
+    if sorted(found) != list(range(CODES)):
+        raise spice.SimulationError("trim_levels: the log lacks some trim levels")
+    return np.array([found[code] for code in range(CODES)])
+
+
+def deck(run, vcal_sets, temp=None):
+    """Each slice on its own input behind an offset source, so that one fine sweep serves all sixteen.
+
+    A coarse sweep finds every threshold to a few mV; each later sweep is centred on
+    the thresholds of the set before it.
+    """
+    vdd = run["vdd"]
+    vcm = vdd / 2
+    half = vdd / 2
+    lines = ["* slice dc thresholds"] + spice.preamble(run, temp)
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0", f"vsweep sweep 0 {vcm}"]
+    for k, params in enumerate(slice_sizes()):
+        lines.append(f"vtrim{k} vcal{k} 0 {vcal_sets[0][k]:.6f}")
+        lines.append(f"voffset{k} in{k} sweep 0")
+        lines.append(f"xs{k} in{k} vcal{k} clock out{k} vdd vss cmp_slice {params}")
+    lines.append(".control")
+    for index, vcals in enumerate(vcal_sets):
+        for k, vcal in enumerate(vcals):
+            lines.append(f"alter vtrim{k} dc={vcal:.6f}")
+        if index == 0:
+            for k in range(SLICES):
+                lines.append(f"alter voffset{k} dc=0")
+            lines.append(f"dc vsweep {vcm + COARSE[0]:.4f} {vcm + COARSE[1]:.4f} {COARSE[2]}")
+            for k in range(SLICES):
+                lines.append(f"meas dc coarse{k} when v(xs{k}.amp)={half}")
+                lines.append(f"let shift = coarse{k} - {vcm}")
+                lines.append(f"set offset{k} = \"$&shift\"")
+        for k in range(SLICES):
+            lines.append(f"alter voffset{k} dc=$offset{k}")
+        lines.append(f"dc vsweep {vcm + FINE[0]:.4f} {vcm + FINE[1]:.4f} {FINE[2]}")
+        for k in range(SLICES):
+            lines.append(f"meas dc fine{k} when v(xs{k}.amp)={half}")
+            lines.append(f"let level = fine{k} + $offset{k}")
+            lines.append(f"echo \"level {index} {k} $&level\"")
+            lines.append(f"let shift = level - {vcm}")
+            lines.append(f"set offset{k} = \"$&shift\"")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def thresholds(run, code_sets, name, temp=None):
+    """Gate-level thresholds (volts) of every slice and their Vcal, one row a code set."""
+    vcal = trim_levels(run, temp)
+    vcal_sets = [[vcal[code] for code in codes] for codes in code_sets]
+    folder = run["folder"] / name
+    log = spice.run(deck(run, vcal_sets, temp), folder, name)
+    levels = np.full((len(code_sets), SLICES), np.nan)
+    for index, k, level in re.findall(r"(?m)^level (\d+) (\d+) (\S+)$", log):
+        levels[int(index), int(k)] = float(level)
+    if np.isnan(levels).any():
+        raise spice.SimulationError(f"{name}: the log lacks some thresholds")
+    return levels, np.array(vcal_sets)

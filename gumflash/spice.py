@@ -1,0 +1,58 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The signoff corner of this run, from its environment."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"]), "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"], "folder": Path(os.environ["SIGNOFF_DIR"])}
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def preamble(run, temp=None):
+    """Model, cell and level lines shared by every deck."""
+    lines = [f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"',
+             f'.include "{ROOT}/spice/cmp_array.spice"', f'.include "{ROOT}/spice/gumflash.spice"']
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return lines
+
+
+def run(deck, folder, name, minutes=60):
+    """Run one ngspice deck in folder; fail on any error line."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or (found := ERROR.search(log)):
+        line = found.group(0) if done.returncode == 0 else f"exit {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({line}); see {folder / name}.log")
+    return log
+
+
+def table(path, columns):
+    """Read a wrdata file: the sweep and each of the named columns."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(columns)}")
+    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}

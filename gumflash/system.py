@@ -1,0 +1,197 @@
+import math
+import os
+
+import numpy as np
+
+from . import array_dc, measure, spice
+
+PERIOD = 10e-9
+RESET_RISE = 5e-9
+ENABLE_RISE = 22e-9
+SINE_FIRST = 130
+SINE_SAMPLES = 32
+SINE_CYCLES = 15
+SINE_AMPLITUDE = 0.485
+SINE_PHASE = 0.3
+POWERDOWN = 1632e-9
+WAKE = 1782e-9
+RAMP_FIRST = 189
+RAMP_SAMPLES = 64
+RAMP_SPAN = 0.51
+STOP = 2540e-9
+SIGNALS = ["code0", "code1", "code2", "code3", "code4", "valid", "xdut.phi_si", "vcm",
+           "xdut.xarray.bus", "xdut.xarray.a1"] + [f"xdut.vcal{k}" for k in range(16)]
+
+
+def edge(n):
+    return n * PERIOD
+
+
+def sine_vd(t):
+    return SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES / SINE_SAMPLES / PERIOD * t + SINE_PHASE)
+
+
+def ramp_vd(t):
+    start, stop = edge(RAMP_FIRST) - PERIOD, edge(RAMP_FIRST + RAMP_SAMPLES)
+    return -RAMP_SPAN + 2 * RAMP_SPAN * np.clip((t - start) / (stop - start), 0, 1)
+
+
+def input_vd(t):
+    t = np.asarray(t, dtype=float)
+    sine_end = edge(SINE_FIRST + SINE_SAMPLES) + 2e-9
+    return np.where(t < sine_end, sine_vd(t), np.where(t < WAKE, 0.0, ramp_vd(t)))
+
+
+def input_pwl(sign, vcm):
+    sine_end = edge(SINE_FIRST + SINE_SAMPLES) + 2e-9
+    times = np.concatenate([np.arange(0, sine_end, 0.2e-9), [sine_end + 0.5e-9, WAKE, edge(RAMP_FIRST) - PERIOD,
+                                                             edge(RAMP_FIRST + RAMP_SAMPLES), STOP]])
+    values = vcm + sign * input_vd(times) / 2
+    return " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values))
+
+
+def deck(run):
+    vdd = run["vdd"]
+    vcm = vdd / 2
+    clock = f"pulse(0 {vdd} {RESET_RISE:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.3e})"
+    lines = ["* whole converter"] + spice.preamble(run)
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
+              f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
+              f"vref_source vref_s 0 {vcm + 0.25}", "rvref vref_s vref 50",
+              f"vinp_source vinp_s 0 pwl({input_pwl(+1, vcm)})", "rvinp vinp_s vinp 50",
+              f"vinn_source vinn_s 0 pwl({input_pwl(-1, vcm)})", "rvinn vinn_s vinn 50",
+              f"vclk_source clk 0 {clock}",
+              f"vrst_source rst_n 0 pwl(0 0 {RESET_RISE:.3e} 0 {RESET_RISE + 100e-12:.4e} {vdd})",
+              f"ven_source en 0 pwl(0 0 {ENABLE_RISE:.4e} 0 {ENABLE_RISE + 100e-12:.4e} {vdd} {POWERDOWN:.4e} {vdd} "
+              f"{POWERDOWN + 100e-12:.4e} 0 {WAKE:.4e} 0 {WAKE + 100e-12:.4e} {vdd})",
+              "xdut vinp vinn vcm vref clk rst_n en code0 code1 code2 code3 code4 valid vdd vss gumflash",
+              "* next-stage loads",
+              *(f"cload_{name} {name} vss 5f" for name in ["code0", "code1", "code2", "code3", "code4", "valid"])]
+    lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS) + " i(vsupply)")
+    lines.append(".control")
+    lines.append(f"tran 0.1n {STOP:.4e}")
+    pd_from, pd_to = WAKE - 100e-9, WAKE - 1e-9
+    on_from, on_to = edge(SINE_FIRST), edge(SINE_FIRST + SINE_SAMPLES)
+    lines.append(f"meas tran supply_on avg i(vsupply) from={on_from:.4e} to={on_to:.4e}")
+    lines.append(f"meas tran supply_off avg i(vsupply) from={pd_from:.4e} to={pd_to:.4e}")
+    lines.append(f"meas tran vcm_cal avg v(vcm) from=200n to=1200n")
+    lines.append(f"meas tran vcm_run avg v(vcm) from={on_from:.4e} to={on_to:.4e}")
+    for k in range(16):
+        for bit in range(5):
+            lines.append(f"meas tran trim{k}_{bit} find v(xdut.trim{k}_{bit}) at={on_to:.4e}")
+    lines.append("linearize " + " ".join(f"v({name})" for name in SIGNALS))
+    lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in SIGNALS))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise spice.SimulationError(f"the transient printed no {name}")
+
+
+def at(times, values, moment):
+    return float(np.interp(moment, times, values))
+
+
+def main():
+    run = spice.corner()
+    vdd, vcm = run["vdd"], run["vdd"] / 2
+    folder = run["folder"] / "transient"
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "sequencer.so"
+    library.unlink(missing_ok=True)
+    library.symlink_to(spice.ROOT / "build/cosim/sequencer.so")
+    started = os.times()
+    log = spice.run(deck(run), folder, "system", minutes=85)
+    spent = os.times()
+    print(f"transient_cpu_s = {spent.children_user + spent.children_system - started.children_user - started.children_system:.1f}")
+    times, columns = spice.table(folder / "signals.txt", SIGNALS)
+    half = vdd / 2
+
+    def code_at(moment):
+        return sum((at(times, columns[f"code{bit}"], moment) > half) << bit for bit in range(5))
+
+    def sampling_instant(n):
+        window = (times > edge(n) - 2e-9) & (times < edge(n) + 3e-9)
+        return measure.crossing(times[window], -columns["xdut.phi_si"][window], -half)
+
+    # timing
+    before = times < POWERDOWN
+    valid_rise = measure.crossing(times[before], columns["valid"][before], half)
+    first_edge = math.ceil(ENABLE_RISE / PERIOD) * PERIOD
+    print(f"valid_us = {(valid_rise - ENABLE_RISE) * 1e6:.4f}")
+    print(f"calibration_cycles = {(valid_rise - first_edge) / PERIOD:.2f}")
+
+    # sine
+    sine = [SINE_FIRST + i for i in range(SINE_SAMPLES)]
+    sine_codes = np.array([code_at(edge(n + 1) + PERIOD / 2) for n in sine])
+    sine_vd = input_vd([sampling_instant(n) for n in sine])
+    print("sine_codes = " + ",".join(str(c) for c in sine_codes))
+    print(f"sndr_db = {measure.sndr_db(sine_codes, SINE_CYCLES):.3f}")
+
+    # ramp
+    ramp = [RAMP_FIRST + i for i in range(RAMP_SAMPLES)]
+    ramp_codes = np.array([code_at(edge(n + 1) + PERIOD / 2) for n in ramp])
+    ramp_vd = input_vd([sampling_instant(n) for n in ramp])
+    print("ramp_codes = " + ",".join(str(c) for c in ramp_codes))
+    valid_ok = all(at(times, columns["valid"], edge(n + 1) + PERIOD / 2) > half for n in sine + ramp)
+    print(f"valid_during_records = {int(valid_ok)}")
+    error = max(measure.code_error_max(sine_codes, sine_vd), measure.code_error_max(ramp_codes, ramp_vd))
+    print(f"code_error_max = {error}")
+
+    # power
+    supply_on, supply_off = measured(log, "supply_on"), measured(log, "supply_off")
+    print(f"power_mw = {-supply_on * vdd * 1e3:.4f}")
+    print(f"pd_current_ua = {-supply_off * 1e6:.4f}")
+    print(f"vcm_shift_mv = {(measured(log, 'vcm_cal') - measured(log, 'vcm_run')) * 1e3:.4f}")
+
+    # charge-sharing gain from the folded samples
+    gains = []
+    for n, vd in zip(sine + ramp, np.concatenate([sine_vd, ramp_vd])):
+        if abs(vd) > 0.2:
+            held = at(times, columns["xdut.xarray.a1"], edge(n) + 0.6e-9)
+            rest = at(times, columns["xdut.xarray.bus"], edge(n) - 0.2e-9)
+            folded = at(times, columns["xdut.xarray.bus"], edge(n) + PERIOD / 2 - 0.2e-9)
+            source = held if vd > 0 else 2 * vcm - held
+            gains.append((folded - rest) / (source - vcm))
+    gain = float(np.median(gains))
+    print(f"fold_gain = {gain:.4f}")
+
+    # trims, thresholds before and after
+    trims = [sum((measured(log, f"trim{k}_{bit}") > half) << bit for bit in range(5)) for k in range(16)]
+    print("trim_codes = " + ",".join(str(c) for c in trims))
+    below = [max(c - 1, 0) for c in trims]
+    above = [min(c + 1, 31) for c in trims]
+    levels, vcals = array_dc.thresholds(run, [trims, [16] * 16, below, above], "dc")
+    for label, row in (("after", levels[0]), ("before", levels[1])):
+        mu = row[0] - vcm
+        theta = (row[1:] - vcm) / gain
+        T, missing = measure.transitions(mu, theta)
+        linearity = measure.endpoint_linearity(T)
+        for k in range(16):
+            print(f"threshold_{label}{k}_mv = {(row[k] - vcm) * 1e3:.3f}")
+        ideal = np.arange(16) * measure.LSB / 2
+        residual = (np.concatenate([[mu], theta]) - ideal) / (measure.LSB / 2)
+        for k in range(16):
+            print(f"residual_{label}{k}_lsb = {residual[k]:.4f}")
+        suffix = "" if label == "after" else "_before"
+        print(f"inl_lsb{suffix} = {linearity.inl_max_abs:.4f}")
+        print(f"dnl_lsb{suffix} = {linearity.dnl_max_abs:.4f}")
+        print(f"missing_codes{suffix} = {len(missing)}")
+        print(f"offset_lsb{suffix} = {linearity.offset_lsb:.4f}")
+        print(f"gain_error{suffix} = {linearity.gain_error:.5f}")
+
+    # wake: vcal 100 ns after wake against its calibrated level, through each slice's slope
+    slopes = (levels[3] - levels[2]) / np.where(vcals[3] != vcals[2], vcals[3] - vcals[2], np.inf)
+    shift = [abs((at(times, columns[f"xdut.vcal{k}"], WAKE + 100e-9) - at(times, columns[f"xdut.vcal{k}"], edge(SINE_FIRST + 16))) * slopes[k])
+             for k in range(16)]
+    referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
+    print(f"wake_error_lsb = {max(referred):.4f}")
+
+
+if __name__ == "__main__":
+    main()

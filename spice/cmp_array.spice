@@ -1,0 +1,50 @@
+.include frontend.spice
+
+.subckt cmp_array vinp vinn vcm fine phi_si phi_sib phi_sc phi_scb phi_r phi_rb phi_m phi_f phi_l
++ vcal0 vcal1 vcal2 vcal3 vcal4 vcal5 vcal6 vcal7 vcal8 vcal9 vcal10 vcal11 vcal12 vcal13 vcal14 vcal15
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 vdd vss
+
+* sampling, twin switches per capacitor
+xsample_inp vinp a1 phi_si phi_sib vdd vss sample_switch
+xsample_ref fine a1 phi_sc phi_scb vdd vss sample_switch
+xsample_inn vinn a2 phi_si phi_sib vdd vss sample_switch
+xsample_vcm vcm a2 phi_sc phi_scb vdd vss sample_switch
+* 1.0 pF each, about 2 fF/um2
+xcs1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* msb comparator and its dummy on cs2
+xmsb a1 vcal0 phi_m dec0 vdd vss cmp_slice wp=0.42 lp=0.41
+xdummy a2 vcal0 phi_m dummy vdd vss cmp_slice wp=0.42 lp=0.41
+
+* fold select from the early msb decision
+xfold1 phi_f dec0 vss vss vdd vdd s1 sky130_fd_sc_hd__and2_1
+xfold1b s1 vss vss vdd vdd s1b sky130_fd_sc_hd__inv_1
+xfold2 dec0 phi_f vss vss vdd vdd s2 sky130_fd_sc_hd__and2b_1
+xfold2b s2 vss vss vdd vdd s2b sky130_fd_sc_hd__inv_1
+xs1 a1 bus s1 s1b vdd vss fold_switch
+xs2 a2 bus s2 s2b vdd vss fold_switch
+xreset bus vcm phi_r phi_rb vdd vss reset_switch
+
+* fine comparators, pmos width sets each threshold at mid trim
+xc1 bus vcal1 phi_l dec1 vdd vss cmp_slice wp=0.42 lp=0.39
+xc2 bus vcal2 phi_l dec2 vdd vss cmp_slice wp=0.42 lp=0.37
+xc3 bus vcal3 phi_l dec3 vdd vss cmp_slice wp=0.42 lp=0.35
+xc4 bus vcal4 phi_l dec4 vdd vss cmp_slice wp=0.45 lp=0.35
+xc5 bus vcal5 phi_l dec5 vdd vss cmp_slice wp=0.48 lp=0.35
+xc6 bus vcal6 phi_l dec6 vdd vss cmp_slice wp=0.51 lp=0.35
+xc7 bus vcal7 phi_l dec7 vdd vss cmp_slice wp=0.55 lp=0.35
+xc8 bus vcal8 phi_l dec8 vdd vss cmp_slice wp=0.59 lp=0.35
+xc9 bus vcal9 phi_l dec9 vdd vss cmp_slice wp=0.64 lp=0.35
+xc10 bus vcal10 phi_l dec10 vdd vss cmp_slice wp=0.70 lp=0.35
+xc11 bus vcal11 phi_l dec11 vdd vss cmp_slice wp=0.76 lp=0.35
+xc12 bus vcal12 phi_l dec12 vdd vss cmp_slice wp=0.82 lp=0.35
+xc13 bus vcal13 phi_l dec13 vdd vss cmp_slice wp=0.89 lp=0.35
+xc14 bus vcal14 phi_l dec14 vdd vss cmp_slice wp=0.97 lp=0.35
+xc15 bus vcal15 phi_l dec15 vdd vss cmp_slice wp=1.05 lp=0.35
+
+* estimated wire loads
+cwire_bus bus vss 10f
+cwire_a1 a1 vss 5f
+cwire_a2 a2 vss 5f
+.ends cmp_array

@@ -1,0 +1,52 @@
+.subckt sample_switch in out phi phib vdd vss
+* 145 ohm at ss cold, path within 250 ohm
+xnmos in boost out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* top of range, 2.8 kohm at tt
+xpmos in phib out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 133 fF nominal, boost is 0.83 vdd
+xcapacitor top bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* refills the top plate while clk is low
+xcharge vdd boost top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* empties the bottom plate while clk is low
+xground bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small, limits the pull on the input at turn-off
+xinput in boost bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* weaker than the discharge path
+xconnect top control boost top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* opens xconnect as the gate falls
+xrelease top boost control top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* outpulls xrelease at turn-on
+xenable control phi bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum, holds xconnect gate at the bottom plate
+xfollow control boost bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeps xdischarge within vdd
+xcascode boost vdd middle vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost down 47 ps after phib
+xdischarge middle phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bottom plate stays at vss until boost is up, or it would swing below vss at turn-on.
+* xground turns on again at turn-off on phi falling or phib rising, whichever comes first.
+* Take phib from phi through one inverter: if phib leads, the top plate stays high while
+* boost falls, and xcharge, xconnect and xrelease see more than vdd.
+* grounds the bottom plate on phi falling
+xhold_p hold phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, frees the bottom plate once boost is up
+xhold_n hold middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* grounds the bottom plate on phib rising
+xhold_f vdd phib hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sample_switch
+
+* b is the bus side, the shared drain of two fingers
+.subckt fold_switch a b on onb vdd vss
+* 4.5 kohm with xpmos at vcm, ss cold
+xnmos b on a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* 3.7 kohm alone at vcm + 0.25 V, ss cold
+xpmos b onb a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+.ends fold_switch
+
+* a is the bus side, the shared drain of two fingers
+.subckt reset_switch a b on onb vdd vss
+* 5.0 kohm with xpmos at vcm, ss cold
+xnmos a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* pulls the bus down from vcm + 0.25 V
+xpmos a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+.ends reset_switch

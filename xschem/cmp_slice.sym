@@ -1,0 +1,27 @@
+v {xschem version=3.4.0 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wp=@wp lp=@lp"
+template="name=x1 wp=0.5 lp=0.35"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vcal dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=clk dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 30 -60 30 {}
+L 4 60 0 80 0 {}
+L 4 0 -70 0 -50 {}
+L 4 0 50 0 70 {}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} 20 -70 0 0 0.2 0.2 {}
