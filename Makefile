@@ -6,7 +6,11 @@ include xschem/Makefile.netlist
 include rtl/Makefile.cosim
 
 .PHONY: all system trim drift test pytest signoff
-all: netlists cosim
+all: build/python.stamp netlists cosim
+
+build/python.stamp: requirements.txt
+	python3 -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
 
 system: all
 	signoff sim signoff/gumflash.toml system --corner $(CORNER)

@@ -6,7 +6,7 @@ from . import spice
 
 SLICES = 16
 CODES = 32
-COARSE = (-0.15, 0.40, 0.002)
+COARSE = (-0.25, 0.65, 0.002)
 FINE = (-0.02, 0.02, 0.0005)
 
 
@@ -23,7 +23,7 @@ def slice_sizes():
 def trim_levels(run, temp=None):
     """Vcal at every trim code: the coarse ladder loaded by one trim mux set to each code."""
     vdd = run["vdd"]
-    lines = ["* trim levels"] + spice.preamble(run, temp)
+    lines = ["* trim levels", ".option reltol=1e-4"] + spice.preamble(run, temp)
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0", f"vhigh high 0 {vdd}"]
     lines.append("xcoarse ladder_onb " + " ".join(f"c{i}" for i in range(CODES)) + " vdd vss coarse_ladder")
     for code in range(CODES):

@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|Message: .*(failed|cannot)", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -26,7 +26,7 @@ def corner():
 
 def preamble(run, temp=None):
     """Model, cell and level lines shared by every deck."""
-    lines = [f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"',
+    lines = [".option klu", f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"',
              f'.include "{ROOT}/spice/cmp_array.spice"', f'.include "{ROOT}/spice/gumflash.spice"']
     if temp is not None:
         lines.append(f".temp {temp}")

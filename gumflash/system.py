@@ -42,12 +42,15 @@ def input_vd(t):
     return np.where(t < sine_end, sine_vd(t), np.where(t < WAKE, 0.0, ramp_vd(t)))
 
 
-def input_pwl(sign, vcm):
+def input_expression(sign, vcm):
+    """The input as a smooth source expression; a dense PWL would put a breakpoint every few hundred ps."""
     sine_end = edge(SINE_FIRST + SINE_SAMPLES) + 2e-9
-    times = np.concatenate([np.arange(0, sine_end, 0.2e-9), [sine_end + 0.5e-9, WAKE, edge(RAMP_FIRST) - PERIOD,
-                                                             edge(RAMP_FIRST + RAMP_SAMPLES), STOP]])
-    values = vcm + sign * input_vd(times) / 2
-    return " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values))
+    start, stop = edge(RAMP_FIRST) - PERIOD, edge(RAMP_FIRST + RAMP_SAMPLES)
+    omega = 2 * np.pi * SINE_CYCLES / SINE_SAMPLES / PERIOD
+    sine = f"{SINE_AMPLITUDE}*sin({omega:.6e}*time+{SINE_PHASE})"
+    ramp = f"({-RAMP_SPAN}+{2 * RAMP_SPAN}*min(max((time-{start:.4e})/{stop - start:.4e},0),1))"
+    vd = f"(time < {sine_end:.4e} ? {sine} : (time < {WAKE:.4e} ? 0 : {ramp}))"
+    return f"{vcm}{'+' if sign > 0 else '-'}0.5*{vd}"
 
 
 def deck(run):
@@ -58,8 +61,8 @@ def deck(run):
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
               f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
               f"vref_source vref_s 0 {vcm + 0.25}", "rvref vref_s vref 50",
-              f"vinp_source vinp_s 0 pwl({input_pwl(+1, vcm)})", "rvinp vinp_s vinp 50",
-              f"vinn_source vinn_s 0 pwl({input_pwl(-1, vcm)})", "rvinn vinn_s vinn 50",
+              f"binp_source vinp_s 0 v={input_expression(+1, vcm)}", "rvinp vinp_s vinp 50",
+              f"binn_source vinn_s 0 v={input_expression(-1, vcm)}", "rvinn vinn_s vinn 50",
               f"vclk_source clk 0 {clock}",
               f"vrst_source rst_n 0 pwl(0 0 {RESET_RISE:.3e} 0 {RESET_RISE + 100e-12:.4e} {vdd})",
               f"ven_source en 0 pwl(0 0 {ENABLE_RISE:.4e} 0 {ENABLE_RISE + 100e-12:.4e} {vdd} {POWERDOWN:.4e} {vdd} "
@@ -69,7 +72,7 @@ def deck(run):
               *(f"cload_{name} {name} vss 5f" for name in ["code0", "code1", "code2", "code3", "code4", "valid"])]
     lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS) + " i(vsupply)")
     lines.append(".control")
-    lines.append(f"tran 0.1n {STOP:.4e}")
+    lines.append(f"tran 0.2n {STOP:.4e} 0 1n")
     pd_from, pd_to = WAKE - 100e-9, WAKE - 1e-9
     on_from, on_to = edge(SINE_FIRST), edge(SINE_FIRST + SINE_SAMPLES)
     lines.append(f"meas tran supply_on avg i(vsupply) from={on_from:.4e} to={on_to:.4e}")
@@ -79,7 +82,6 @@ def deck(run):
     for k in range(16):
         for bit in range(5):
             lines.append(f"meas tran trim{k}_{bit} find v(xdut.trim{k}_{bit}) at={on_to:.4e}")
-    lines.append("linearize " + " ".join(f"v({name})" for name in SIGNALS))
     lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in SIGNALS))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -130,14 +132,14 @@ def main():
     sine = [SINE_FIRST + i for i in range(SINE_SAMPLES)]
     sine_codes = np.array([code_at(edge(n + 1) + PERIOD / 2) for n in sine])
     sine_vd = input_vd([sampling_instant(n) for n in sine])
-    print("sine_codes = " + ",".join(str(c) for c in sine_codes))
+    print("sine codes: " + " ".join(str(c) for c in sine_codes))
     print(f"sndr_db = {measure.sndr_db(sine_codes, SINE_CYCLES):.3f}")
 
     # ramp
     ramp = [RAMP_FIRST + i for i in range(RAMP_SAMPLES)]
     ramp_codes = np.array([code_at(edge(n + 1) + PERIOD / 2) for n in ramp])
     ramp_vd = input_vd([sampling_instant(n) for n in ramp])
-    print("ramp_codes = " + ",".join(str(c) for c in ramp_codes))
+    print("ramp codes: " + " ".join(str(c) for c in ramp_codes))
     valid_ok = all(at(times, columns["valid"], edge(n + 1) + PERIOD / 2) > half for n in sine + ramp)
     print(f"valid_during_records = {int(valid_ok)}")
     error = max(measure.code_error_max(sine_codes, sine_vd), measure.code_error_max(ramp_codes, ramp_vd))
@@ -163,7 +165,7 @@ def main():
 
     # trims, thresholds before and after
     trims = [sum((measured(log, f"trim{k}_{bit}") > half) << bit for bit in range(5)) for k in range(16)]
-    print("trim_codes = " + ",".join(str(c) for c in trims))
+    print("trim codes: " + " ".join(str(c) for c in trims))
     below = [max(c - 1, 0) for c in trims]
     above = [min(c + 1, 31) for c in trims]
     levels, vcals = array_dc.thresholds(run, [trims, [16] * 16, below, above], "dc")

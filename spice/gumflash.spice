@@ -46,7 +46,7 @@ adrive [calibrated_d valid_d code4_d code3_d code2_d code1_d code0_d ladder_on_d
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=100p t_fall=100p)
 * ngspice lowers the case of this path, so benches link the library into the run folder
-.model sequencer d_cosim simulation="sequencer.so" delay=100p
+.model sequencer d_cosim simulation="./sequencer.so" delay=100p
 
 * kit inverters restore the levels the sequencer sends inverted
 xbuffer_calibrated calibrated_b vss vss vdd vdd calibrated sky130_fd_sc_hd__inv_1

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan.
+The table carries each finding forward with the fix that was adopted, the test or run that covers it, and what that run showed.
+Results name their run and say whether they come from the schematic or a model.
+Findings that came later, from the design itself or from a second reading of the plan, follow in the same form.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 26 18 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - A uniform coarse ladder puts most taps where M3 is off or saturated, and the trim gain spreads 3.9:1 over corners.
+     - serious
+     - The ladder spans M3's triode window above a diode-connected replica of M3, with graded taps.
+     - trim bench at tt, ss and ff
+     - See the trim rows below. The grading works at tt for one slice, but the gain still spreads between slices and over corners.
+   * - With targets at the ideal levels, the MSB and comparator 1 residuals add at codes 15 and 16, and mid-scale DNL reaches 0.66 to 0.88 LSB.
+     - serious
+     - Every target sits one fine unit below its ideal level; the fine ladder is 4, 14 × 5 and 6 units with the MSB's target on a return string below vcm.
+     - system bench, dnl_lsb and per-comparator residuals
+     - RESULT_DNL
+   * - The fine ladder's current through the 50 Ω vcm source shifts vcm by 3.5 to 4 mV during calibration.
+     - serious
+     - A return string from vcm to vss carries the same current, and both switch off together.
+     - system bench, vcm_shift_mv
+     - RESULT_VCM
+   * - Reach from mid code was budgeted as 93 mV against a 90 mV limit.
+     - serious
+     - Systematic error at mid code ±40 mV, σ ≤ 12.5 mV, nominal step 6.6 mV.
+     - trim bench, range_mv
+     - RESULT_RANGE
+   * - The whole-converter transient was costed at 12 minutes.
+     - serious on a 2-core machine
+     - Budget 22 minutes a run and a short transient.
+     - CPU time of one system run and of the whole CI
+     - RESULT_CPU
+   * - In power-down the sequencer's flops would see the 100 MHz clock.
+     - serious
+     - A kit AND gate stops the clock to clock_gen and the sequencer while en is low.
+     - system bench, pd_current_ua
+     - RESULT_PD
+   * - en falling during calibration left a partly trimmed converter marked valid, and a reset while converting left valid high.
+     - serious
+     - A calibrated flag cleared by rst_n, level-sensitive start, abort on en falling, valid from the flag and the wake count.
+     - Icarus bench tests/cases/sequencer_tb.sv (abort, restart, wake, reset while converting)
+     - 564 checks, no failure. The signoff logic bench is not built yet.
+   * - A 2 µm standard TG passing 0.9 V measured 111 kΩ at ss cold.
+     - serious
+     - Sizing corner ss, 1.71 V, −40 C. Bootstrapped sampling NMOS, lvt fold, reset and mux gates.
+     - on-resistance decks under benches/blocks at ss cold
+     - See the switch table below.
+   * - The upper slices' standard PMOS is in weak inversion at ss cold.
+     - serious
+     - M1, M2 and M3 are lvt.
+     - trim bench range_mv for slice 15 at ss
+     - RESULT_SLICE15
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 26 18 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - The AND gate that stops the clock when en falls keeps the sequencer from ever seeing en low, so valid and the wake count survive power-down, and an aborted search resumes with the fine ladder on.
+     - serious
+     - en low clears the search state, cal, the ladder enable, the wake count and valid asynchronously; only rst_n clears the trims and the calibrated flag.
+     - Icarus bench with the clock stopped while en is low, including an aborted calibration; system bench power-down and wake
+     - Icarus bench passes. The signoff logic bench with the gated clock is not built yet and is listed as open.
+   * - INL and DNL are measured only on the schematic array, so layout coupling that moves a clocked threshold is trimmed in and never seen.
+     - serious
+     - Once the array is drawn, the calibration transient and the DC sweeps run with the extracted array at every corner, and those figures are labelled extracted.
+     - system bench on the extracted cmp_array
+     - Not built yet; listed as open.
+   * - The trim gain differs by 1.6:1 between the lowest and highest slice at one corner, because the shift from M3 follows M2's overdrive at the switching point.
+     - serious
+     - None yet. The ladder is graded on slice 8 as a compromise.
+     - trim bench at tt
+     - step_lsb 0.61 and range_mv 71 at tt, both missed and listed.
+   * - The replica diode's window does not follow the slices' current from tt to ss cold, so the trim gain falls by about 3.5 at ss.
+     - serious
+     - None yet. A ladder current that tracks a replica slice is the candidate.
+     - trim bench at ss
+     - step_lsb 0.26 met, range_mv 22 missed at ss, listed.
+   * - The fine reference path is 2.3 kΩ at ss cold against a 1 kΩ budget, because the tap alone is 0.92 kΩ.
+     - moderate
+     - Calibration waits two cycles on each tap and resamples it every cycle, so the residual charge-sharing error is mostly a gain error.
+     - system bench at ss
+     - Not run at ss in this cut.
+   * - The bootstrapped gate reaches vdd plus 0.83 vdd, so three PMOS wells and one cascode junction see up to 2.65 V at ff.
+     - moderate
+     - None with the kit's devices short of a deep n-well; the oxide itself sees at most about 0.83 vdd.
+     - benches/blocks/frontend_tran.sp at ss, tt and ff
+     - Recorded, not fixed.
+
+Switches at the sizing corner
+-----------------------------
+
+On-resistance at ss, 1.71 V, −40 C (res and cap high), from the schematic decks under benches/blocks.
+The coarse ladder's header carries only the ladder's DC current and was not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Devices
+     - Passed level
+     - On-resistance
+     - Deck
+   * - input and reference sampling (bootstrapped NMOS with a PMOS)
+     - nfet_01v8 8/0.15, pfet_01v8 4/0.15
+     - vcm − 0.25, vcm, vcm + 0.25 V
+     - 131, 139, 145 Ω
+     - frontend_ron.sp
+   * - fold, S1 and S2
+     - lvt nfet 2/0.15, lvt pfet 3/0.35
+     - vcm, vcm + 0.25 V
+     - 4.49, 3.69 kΩ
+     - frontend_ron.sp
+   * - bus reset
+     - lvt nfet 2/0.15, lvt pfet 2/0.35
+     - vcm, vcm + 0.25 V
+     - 5.05, 5.73 kΩ
+     - frontend_ron.sp
+   * - fine mux, whole tree
+     - lvt nfet 12/0.15, lvt pfet 48/0.35 each level
+     - 0.85, 0.95, 1.05, 1.15 V
+     - 1345, 1496, 1035, 769 Ω
+     - fine_mux_ron.sp
+   * - fine ladder top switch
+     - lvt nfet 60/0.15, lvt pfet 240/0.35
+     - vref
+     - 43.7 Ω
+     - fine_ladder_op.sp
+   * - fine ladder return switch
+     - nfet_01v8 10/0.15
+     - near vss
+     - 81 Ω
+     - fine_ladder_op.sp
+   * - trim mux, whole tree
+     - lvt TGs tapering from 4/20 to 1.2/3 µm
+     - 0.45, 0.75, 1.1 V
+     - 3.26, 8.26, 8.15 kΩ
+     - trim_mux_ron.sp

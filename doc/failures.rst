@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix or the reason it is still open.
+
+Trim gain differs between comparators
+-------------------------------------
+
+The trim bench at tt found the largest step 0.61 LSB (slice 15) and the smallest reach 71 mV (slice 0 downward), against 0.5 LSB and 90 mV.
+The coarse ladder was graded for equal steps on one slice, on the assumption that every slice's threshold moves alike with Vcal.
+It does not. The shift from M3 scales with the square of M2's overdrive at the switching point and with M2's share of the inverter's transconductance, so a slice that switches near 1.12 V trims about 1.6 times as far as one near 0.90 V over the same Vcal window.
+Scaling the widths of a slice changes nothing to first order, so the spread cannot be sized away while M3 stays a copy of M2.
+The taps are graded for equal steps on slice 8, with the mid tap and the step chosen to trade the largest step of any slice against the smallest reach at tt. Both rows stay missed at tt and open.
+
+Coarse ladder window does not follow the comparators over corners
+-----------------------------------------------------------------
+
+At ss (1.71 V, −40 C) the trim bench found steps of only 1.2 to 2.9 mV and a reach of 22 mV, with untrimmed errors of −52 mV at mid code.
+The window's bottom is the replica diode's gate voltage at the ladder's own current, about 8 µA.
+The comparators' current at their switching points falls far more from tt to ss cold than the ladder current does, so at ss the diode sits above the Vcal range in which M3 limits the slice current, and the whole window lies in M3's flat triode region.
+The fix needs a ladder current that tracks the slice current, for example a self-biased replica inverter mirrored into the ladder, which brings a start-up row with it. The rows at ss and ff stay open.
+
+xschem drops a leaf's parameters
+--------------------------------
+
+A leaf netlisted as the top cell with ``top_is_subckt`` has no parameters on its ``.subckt`` line, so the array's per-slice PMOS sizes were ignored.
+The netlisting rule now appends the parameters of the cell's symbol template (xschem/subckt_parameters.py).
+
+DC threshold sweeps were too slow with the trim muxes in the circuit
+---------------------------------------------------------------------
+
+One DC sweep of the array with its sixteen trim muxes took several minutes, and an operating point of the coarse ladder with the muxes about a minute, because Newton iterations start over on thousands of mostly idle devices.
+Vcal is now taken once for every code from an operating point of the ladder loaded by one trim mux per code, and each slice, on its own input behind an offset source, is swept over 40 mV around the threshold that the sweep before it found.
+Gates draw no DC current, so the mux's output voltage is the same whichever slice it drives.
+
+vlnggen cannot build the cosimulation wrapper
+---------------------------------------------
+
+ngspice's vlnggen handles ports of at most 32 bits, and the wrapper's output vector has 93, so its compile fails while ngspice still exits 0.
+rtl/Makefile.cosim repeats vlnggen's steps itself with the port tables written one 32-bit word at a time, and checks the generated port declarations.
