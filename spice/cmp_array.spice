@@ -13,9 +13,10 @@ xsample_vcm vcm a2 phi_sc phi_scb vdd vss sample_switch
 xcs1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* msb comparator and its dummy on cs2
-xmsb a1 vcal0 phi_m dec0 vdd vss cmp_slice wp=0.42 lp=0.41
-xdummy a2 vcal0 phi_m dummy vdd vss cmp_slice wp=0.42 lp=0.41
+* msb comparator and its dummy on cs2, four times a fine slice: the early latch
+* captures 0.7 ns after sampling, and the capacitor does not mind the load
+xmsb a1 vcal0 phi_m dec0 vdd vss cmp_slice wp=1.68 lp=0.41 wn=2.0 wgn=1.0 wgp=2.0 lg=0.15
+xdummy a2 vcal0 phi_m dummy vdd vss cmp_slice wp=1.68 lp=0.41 wn=2.0 wgn=1.0 wgp=2.0 lg=0.15
 
 * fold select from the early msb decision
 xfold1 phi_f dec0 vss vss vdd vdd s1 sky130_fd_sc_hd__and2_1

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -120 0 1 {name=l_M1_B lab=vdd}
 T {ratio to M2 sets the threshold; sized per slice} 60 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2
 L=0.3
-W=0.5
+W=wn
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,10 +47,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M2_D lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l_M2_G lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l_M2_S lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l_M2_B lab=vss}
-T {0.15 um2: 10 mV sigma, 2 fF on the bus} 60 -10 0 0 0.2 0.2 {}
+T {0.5/0.3 on the bus: 10 mV sigma, 2 fF each} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=M3
 L=0.3
-W=0.5
+W=wn
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +68,8 @@ C {lab_pin.sym} 20 150 0 1 {name=l_M3_S lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=l_M3_B lab=vss}
 T {trim resistor, sized like M2} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M4
-L=0.5
-W=0.42
+L=lg
+W=wgp
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,10 +85,10 @@ C {lab_pin.sym} 420 -30 0 1 {name=l_M4_D lab=amp}
 C {lab_pin.sym} 380 -60 0 0 {name=l_M4_G lab=x}
 C {lab_pin.sym} 420 -90 0 1 {name=l_M4_S lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=l_M4_B lab=vdd}
-T {long: limits crowbar current near mid-rail} 460 -70 0 0 0.2 0.2 {}
+T {0.42/0.5 on the bus: limits crowbar current} 460 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M5
-L=0.5
-W=0.42
+L=lg
+W=wgn
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l_M5_D lab=amp}
 C {lab_pin.sym} 380 60 0 0 {name=l_M5_G lab=x}
 C {lab_pin.sym} 420 90 0 1 {name=l_M5_S lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l_M5_B lab=vss}
-T {long: limits crowbar current near mid-rail} 460 50 0 0 0.2 0.2 {}
+T {short and wide for the msb, which has 0.7 ns} 460 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 750 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 -10 0 0 {name=l_x1_-90_-10 lab=clk}
 C {lab_pin.sym} 660 10 0 0 {name=l_x1_-90_10 lab=amp}
