@@ -8,6 +8,7 @@ C {ipin.sym} -400 -300 0 0 {name=p_in lab=in}
 C {ipin.sym} -400 -260 0 0 {name=p_vcal lab=vcal}
 C {ipin.sym} -400 -220 0 0 {name=p_clk lab=clk}
 C {opin.sym} -400 -180 0 0 {name=p_out lab=out}
+C {opin.sym} -400 -160 0 0 {name=p_amp lab=amp}
 C {iopin.sym} -400 -140 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=M1

@@ -15,6 +15,8 @@ B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vcal dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=clk dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 77.5 27.5 82.5 32.5 {name=amp dir=out}
+L 4 60 30 80 30 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
 B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
 L 4 -80 -30 -60 -30 {}
