@@ -27,27 +27,27 @@ Findings on the plan
      - serious
      - Every target sits one fine unit below its ideal level; the fine ladder is 4, 14 × 5 and 6 units with the MSB's target on a return string below vcm.
      - system bench, dnl_lsb and per-comparator residuals
-     - RESULT_DNL
+     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
    * - The fine ladder's current through the 50 Ω vcm source shifts vcm by 3.5 to 4 mV during calibration.
      - serious
      - A return string from vcm to vss carries the same current, and both switch off together.
      - system bench, vcm_shift_mv
-     - RESULT_VCM
+     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
    * - Reach from mid code was budgeted as 93 mV against a 90 mV limit.
      - serious
      - Systematic error at mid code ±40 mV, σ ≤ 12.5 mV, nominal step 6.6 mV.
      - trim bench, range_mv
-     - RESULT_RANGE
+     - trim bench on the schematic: missed at tt (73 mV) and ss (29 mV), met at ff (122 mV).
    * - The whole-converter transient was costed at 12 minutes.
      - serious on a 2-core machine
      - Budget 22 minutes a run and a short transient.
      - CPU time of one system run and of the whole CI
-     - RESULT_CPU
+     - A 280 ns section of the whole converter took 7 minutes at tt on one thread, so a full 2.54 µs run needs about an hour, over the 22-minute budget. No shorter transient keeps calibration, sine, power-down, wake and ramp.
    * - In power-down the sequencer's flops would see the 100 MHz clock.
      - serious
      - A kit AND gate stops the clock to clock_gen and the sequencer while en is low.
      - system bench, pd_current_ua
-     - RESULT_PD
+     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
    * - en falling during calibration left a partly trimmed converter marked valid, and a reset while converting left valid high.
      - serious
      - A calibrated flag cleared by rst_n, level-sensitive start, abort on en falling, valid from the flag and the wake count.
@@ -62,7 +62,7 @@ Findings on the plan
      - serious
      - M1, M2 and M3 are lvt.
      - trim bench range_mv for slice 15 at ss
-     - RESULT_SLICE15
+     - Range at ss is limited by slice 0, not slice 15 (see the trim rows below).
 
 Later findings
 --------------
@@ -90,17 +90,17 @@ Later findings
      - serious
      - None yet. The ladder is graded on slice 8 as a compromise.
      - trim bench at tt
-     - step_lsb 0.61 and range_mv 71 at tt, both missed and listed.
+     - step_lsb 0.67 and range_mv 73 at tt, both missed and listed.
    * - The replica diode's window does not follow the slices' current from tt to ss cold, so the trim gain falls by about 3.5 at ss.
      - serious
      - None yet. A ladder current that tracks a replica slice is the candidate.
      - trim bench at ss
-     - step_lsb 0.26 met, range_mv 22 missed at ss, listed.
+     - step_lsb 0.32 met, range_mv 29 missed at ss, listed.
    * - The fine reference path is 2.3 kΩ at ss cold against a 1 kΩ budget, because the tap alone is 0.92 kΩ.
      - moderate
      - Calibration waits two cycles on each tap and resamples it every cycle, so the residual charge-sharing error is mostly a gain error.
      - system bench at ss
-     - Not run at ss in this cut.
+     - Not yet run at ss.
    * - The bootstrapped gate reaches vdd plus 0.83 vdd, so three PMOS wells and one cascode junction see up to 2.65 V at ff.
      - moderate
      - None with the kit's devices short of a deep n-well; the oxide itself sees at most about 0.83 vdd.

@@ -55,26 +55,27 @@ def deck(run, vcal_sets, temp=None):
         lines.append(f"voffset{k} in{k} sweep 0")
         lines.append(f"xs{k} in{k} vcal{k} clock out{k} amp{k} vdd vss cmp_slice {params}")
     lines.append(".control")
+
+    def sweep(span, name, echo=None):
+        lines.append(f"dc vsweep {vcm + span[0]:.4f} {vcm + span[1]:.4f} {span[2]}")
+        for k in range(SLICES):
+            lines.append(f"meas dc {name}{k} when v(amp{k})={half}")
+            lines.append(f"let level = {name}{k} + $offset{k}")
+            if echo is not None:
+                lines.append(f"echo \"level {echo} {k} $&level\"")
+            lines.append(f"let shift = level - {vcm}")
+            lines.append(f"set offset{k} = \"$&shift\"")
+
+    for k in range(SLICES):
+        lines.append(f"set offset{k} = 0")
     for index, vcals in enumerate(vcal_sets):
         for k, vcal in enumerate(vcals):
             lines.append(f"alter vtrim{k} dc={vcal:.6f}")
         if index == 0:
-            for k in range(SLICES):
-                lines.append(f"alter voffset{k} dc=0")
-            lines.append(f"dc vsweep {vcm + COARSE[0]:.4f} {vcm + COARSE[1]:.4f} {COARSE[2]}")
-            for k in range(SLICES):
-                lines.append(f"meas dc coarse{k} when v(xs{k}.amp)={half}")
-                lines.append(f"let shift = coarse{k} - {vcm}")
-                lines.append(f"set offset{k} = \"$&shift\"")
+            sweep(COARSE, "coarse")
         for k in range(SLICES):
             lines.append(f"alter voffset{k} dc=$offset{k}")
-        lines.append(f"dc vsweep {vcm + FINE[0]:.4f} {vcm + FINE[1]:.4f} {FINE[2]}")
-        for k in range(SLICES):
-            lines.append(f"meas dc fine{k} when v(xs{k}.amp)={half}")
-            lines.append(f"let level = fine{k} + $offset{k}")
-            lines.append(f"echo \"level {index} {k} $&level\"")
-            lines.append(f"let shift = level - {vcm}")
-            lines.append(f"set offset{k} = \"$&shift\"")
+        sweep(FINE, "fine", index)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

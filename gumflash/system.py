@@ -108,7 +108,7 @@ def main():
     library.unlink(missing_ok=True)
     library.symlink_to(spice.ROOT / "build/cosim/sequencer.so")
     started = os.times()
-    log = spice.run(deck(run), folder, "system", minutes=85)
+    log = spice.run(deck(run), folder, "system", minutes=105)
     spent = os.times()
     print(f"transient_cpu_s = {spent.children_user + spent.children_system - started.children_user - started.children_system:.1f}")
     times, columns = spice.table(folder / "signals.txt", SIGNALS)

@@ -21,13 +21,41 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 ## Results
 
 All figures come from the schematic (no block is drawn yet), from the runs named in each row.
-Mismatch runs use signoff's fixed seeds; "sample 1" is the first of them.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| trim step, largest, LSB at the gate | ≤ 0.5 | 0.67 (tt), 0.32 (ss), 1.08 (ff) | trim bench, schematic, nominal |
+| trim reach from mid code, smallest | ≥ 90 mV | 73 mV (tt), 29 mV (ss), 122 mV (ff) | trim bench, schematic, nominal |
+| INL after a DC trim search at 27 C | | 0.33 LSB | drift bench, tt, schematic |
+| DNL after a DC trim search at 27 C | | 0.51 LSB | drift bench, tt, schematic |
+| INL at 85 C with the 27 C codes (stretch) | ≤ 0.8 LSB | 1.50 LSB | drift bench, tt, schematic |
+| calibration length | 124 cycles | 124 cycles | Icarus bench of the sequencer, tests/cases/sequencer_tb.sv |
+| sampling switch with 50 Ω source | ≤ 250 Ω | 195 Ω (ss, −40 C) | benches/blocks/frontend_ron.sp, schematic |
 
-Thresholds at the comparator gates before and after trim, from the system run at tt, sample 1, in mV relative to vcm:
+The whole-converter bench (calibration, sine, power-down, wake, ramp, then DC sweeps at the sequencer's codes) gives SNDR, code error, power, power-down current, wake error, INL, DNL and missing codes. It has not finished a run on this design yet: a 280 ns section took 7 minutes at tt on one thread, so each corner and sample needs about an hour, and its first complete run is the sign-off run. Every open row and the reason for it is in signoff/pending.
 
-THRESHOLD_TABLE
+Comparator thresholds before trim:
+
+| Slice | Target at g = 1 (mV) | Untrimmed, mid code (mV) |
+|---|---|---|
+| 0 | -3.1 | -14.4 |
+| 1 | 12.5 | 13.9 |
+| 2 | 28.1 | 29.1 |
+| 3 | 43.8 | 45.7 |
+| 4 | 59.4 | 61.9 |
+| 5 | 75.0 | 77.0 |
+| 6 | 90.6 | 91.2 |
+| 7 | 106.2 | 108.7 |
+| 8 | 121.9 | 122.1 |
+| 9 | 137.5 | 137.3 |
+| 10 | 153.1 | 153.6 |
+| 11 | 168.8 | 168.4 |
+| 12 | 184.4 | 181.8 |
+| 13 | 200.0 | 196.1 |
+| 14 | 215.6 | 210.8 |
+| 15 | 231.2 | 225.7 |
+
+These are DC thresholds of the slices at trim code 16 from the trim bench at tt (nominal, no mismatch), relative to vcm. The fine slices' targets shrink by the charge-sharing gain g at the gate. Thresholds after trim come from the whole-converter bench, which has not finished a run on this design yet.
 
 ## Use
 
