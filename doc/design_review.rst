@@ -27,12 +27,12 @@ Findings on the plan
      - serious
      - Every target sits one fine unit below its ideal level; the fine ladder is 4, 14 × 5 and 6 units with the MSB's target on a return string below vcm.
      - system bench, dnl_lsb and per-comparator residuals
-     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
+     - System bench at tt, both samples, schematic: DNL 1.00 LSB with one missing code in each. The DC thresholds after trim sit 0.2 to 1.0 LSB below their targets (per-slice residuals in the bench's output), so the residual is no longer centred. Listed.
    * - The fine ladder's current through the 50 Ω vcm source shifts vcm by 3.5 to 4 mV during calibration.
      - serious
      - A return string from vcm to vss carries the same current, and both switch off together.
      - system bench, vcm_shift_mv
-     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
+     - System bench, schematic: −0.31 mV at tt, −0.45 mV at ss, −0.49 mV at ff.
    * - Reach from mid code was budgeted as 93 mV against a 90 mV limit.
      - serious
      - Systematic error at mid code ±40 mV, σ ≤ 12.5 mV, nominal step 6.6 mV.
@@ -42,12 +42,12 @@ Findings on the plan
      - serious on a 2-core machine
      - Budget 22 minutes a run and a short transient.
      - CPU time of one system run and of the whole CI
-     - A 280 ns section of the whole converter took 7 minutes at tt on one thread, so a full 2.54 µs run needs about an hour, over the 22-minute budget. No shorter transient keeps calibration, sine, power-down, wake and ramp.
+     - The 2.54 µs transient took 62.8 and 61.9 CPU-minutes at tt (66.7 and 64.5 at ss, 58.3 and 58.6 at ff), over the 22-minute budget, and the DC sweeps about 6 more. The plan's short transient is already in use, and no shorter one keeps calibration, sine, power-down, wake and ramp.
    * - In power-down the sequencer's flops would see the 100 MHz clock.
      - serious
      - A kit AND gate stops the clock to clock_gen and the sequencer while en is low.
      - system bench, pd_current_ua
-     - The whole-converter bench has not yet finished a run on this design; its first complete run is the sign-off run in CI.
+     - System bench, schematic: 119 and 126 µA at tt against 2 µA, because Vcal stays above Vtn while the header is open (doc/failures.rst). Listed.
    * - en falling during calibration left a partly trimmed converter marked valid, and a reset while converting left valid high.
      - serious
      - A calibrated flag cleared by rst_n, level-sensitive start, abort on en falling, valid from the flag and the wake count.
@@ -80,7 +80,7 @@ Later findings
      - serious
      - en low clears the search state, cal, the ladder enable, the wake count and valid asynchronously; only rst_n clears the trims and the calibrated flag.
      - Icarus bench with the clock stopped while en is low, including an aborted calibration; system bench power-down and wake
-     - Icarus bench passes. The signoff logic bench with the gated clock is not built yet and is listed as open.
+     - Icarus bench passes. In the system bench at tt (sample 1, schematic) valid falls 0.36 ns after en and rises 88.6 ns after the wake, on the ninth falling edge. The signoff logic bench with the gated clock is not built yet and is listed as open.
    * - INL and DNL are measured only on the schematic array, so layout coupling that moves a clocked threshold is trimmed in and never seen.
      - serious
      - Once the array is drawn, the calibration transient and the DC sweeps run with the extracted array at every corner, and those figures are labelled extracted.
@@ -100,7 +100,12 @@ Later findings
      - moderate
      - Calibration waits two cycles on each tap and resamples it every cycle, so the residual charge-sharing error is mostly a gain error.
      - system bench at ss
-     - Not yet run at ss.
+     - Run at ss, where the limited trim reach dominates (worst code error 4 and 5), so the reference path's share is not yet known.
+   * - With near-minimum gates at the taps, the trim mux takes 18 ns at ss cold to settle within 0.1 mV on 5 fF after a select change from code 31 to 16, and the search gives Vcal half a clock (5 ns) before each decision.
+     - moderate
+     - None yet. The taps' gates were shrunk so that sixteen muxes do not slow the coarse ladder's settling after enable.
+     - benches/blocks/trim_mux_ron.sp at ss, system bench at ss
+     - 18.1 ns from code 31 to 16 and 13.9 ns back, schematic at ss; listed with main_every_corner.
    * - The bootstrapped gate reaches vdd plus 0.83 vdd, so three PMOS wells and one cascode junction see up to 2.65 V at ff.
      - moderate
      - None with the kit's devices short of a deep n-well; the oxide itself sees at most about 0.83 vdd.
@@ -152,7 +157,7 @@ The coarse ladder's header carries only the ladder's DC current and was not meas
      - 81 Ω
      - fine_ladder_op.sp
    * - trim mux, whole tree
-     - lvt TGs tapering from 4/20 to 1.2/3 µm
+     - lvt TGs of 0.42/0.84 µm at the taps, then 3/14, 2/9, 1.5/6 and 1.2/3 µm
      - 0.45, 0.75, 1.1 V
-     - 3.26, 8.26, 8.15 kΩ
+     - 7.07, 19.1, 23.0 kΩ
      - trim_mux_ron.sp

@@ -12,6 +12,11 @@ It does not. The shift from M3 scales with the square of M2's overdrive at the s
 Scaling the widths of a slice changes nothing to first order, so the spread cannot be sized away while M3 stays a copy of M2.
 The taps are graded for equal steps on slice 8, with the mid tap and the step chosen to trade the largest step of any slice against the smallest reach at tt. Both rows stay missed at tt and open.
 
+A DC sweep of lone first-stage inverters at tt (M3 a copy of M2 at L = 0.3 µm, the PMOS width set for each target at Vcal = 0.83 V) shows that the spread is not a plain scale factor.
+Moving Vcal down to 0.71 V raises a slice near vcm by 147 mV and one near vcm + 0.22 V by 152 mV, but moving it up to 1.19 V lowers the first by only 60 mV and the second by 107 mV.
+Above its mid code a slice approaches the threshold it would have with M3 shorted, and that limit lies closer for a slice that carries less current at its switching point.
+So the lower slices' downward reach and the upper slices' largest step pull the mid tap in opposite directions, and no grading of the shared taps meets both while every M3 copies its M2.
+
 Coarse ladder window does not follow the comparators over corners
 -----------------------------------------------------------------
 
@@ -64,3 +69,47 @@ The sequencer was never loaded
 
 d_cosim opens its library with the path as written, and a bare file name is searched on the library path rather than in the run folder, so the first transient ran with no sequencer and only printed a message.
 The model now names ./sequencer.so, and the benches treat any such message as a failed run.
+
+The first sign-off run lost every system transient to a missing vector
+----------------------------------------------------------------------
+
+The system deck saved only the nodes it plots, and the trim registers, which its measure statements read after the transient, were not among them, so all six runs failed after an hour each with "no such vector".
+The trim registers are now saved as well, and a 60 ns copy of the deck with every measure moved inside it ran without error before the next full run.
+
+valid read high at time zero
+----------------------------
+
+The cosimulated sequencer's outputs read 1 for about 0.2 ns before its first evaluation, so valid crossed mid-supply twice before power-down and the enable-to-valid measurement stopped with an error.
+The measurement now looks for the rise of valid after enable only.
+
+The DC thresholds came from another mismatch sample
+---------------------------------------------------
+
+The first system bench swept the thresholds on a separate deck of bare slices.
+Mismatch is drawn device by device in the order in which the netlist is expanded, so those slices had other offsets than the converter that had calibrated itself, and INL after trim came out worse than before it.
+The sweeps now run on the converter's own netlist, instantiated exactly as in the transient, with ideal sources holding the sequencer's outputs at the codes under test and forcing the bus and the MSB's capacitor node.
+A run outside signoff must use its start-up file, because without ngbehavior=hsa the draws differ as well.
+
+Power-down current of 120 µA
+----------------------------
+
+The system bench at tt drew 119 and 126 µA in power-down against 2 µA.
+With the header open the taps can discharge only through the replica diode, which stops conducting near its own threshold, so Vcal fell from 0.83 V to only 0.64 V in 150 ns.
+M3 stays on, and every inverter, whose input rests at the bus level near its threshold, draws its crowbar current.
+A switch that pulls the top of the string to vss while the header is open would take every tap to vss through the string.
+It is not fitted yet, because it also deepens the recovery that the wake row already misses.
+
+Vcal takes about 250 ns to recover after wake
+---------------------------------------------
+
+At tt, 100 ns after en rose, slice 5's Vcal was still 46 mV below its calibrated 0.83 V, which is 3.2 LSB of threshold.
+The taps in use carry the mux trees of the slices that select them, an estimated 1 pF in all, and recharge through tens of kΩ of string at 32 µA.
+A string of lower resistance, or one kept near its level during power-down without drawing current, is needed together with the power-down fix above.
+
+Thresholds after trim sit below their targets
+---------------------------------------------
+
+The DC thresholds at the sequencer's codes lie 0.2 to 1.0 LSB below their targets at tt, about 10 mV at the gate, where a SAR search should leave them up to one step above.
+The search trims the decision latched at the end of the evaluation half cycle, and a slice whose input is a few mV above its DC threshold does not resolve in that time.
+Charge injected on the bus when the fold switch closes shifts the clocked decision as well, and the two have not yet been told apart.
+The spread of this offset between slices, with the 0.67 LSB trim step, gives one missing code at tt.

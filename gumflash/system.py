@@ -1,9 +1,10 @@
 import math
 import os
+import re
 
 import numpy as np
 
-from . import array_dc, measure, spice
+from . import measure, spice
 
 PERIOD = 10e-9
 RESET_RISE = 5e-9
@@ -70,7 +71,8 @@ def deck(run):
               "xdut vinp vinn vcm vref clk rst_n en code0 code1 code2 code3 code4 valid vdd vss gumflash",
               "* next-stage loads",
               *(f"cload_{name} {name} vss 5f" for name in ["code0", "code1", "code2", "code3", "code4", "valid"])]
-    lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS) + " i(vsupply)")
+    trims = [f"xdut.trim{k}_{bit}" for k in range(16) for bit in range(5)]
+    lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS + trims) + " i(vsupply)")
     lines.append(".control")
     lines.append(f"tran 0.2n {STOP:.4e} 0 1n")
     pd_from, pd_to = WAKE - 100e-9, WAKE - 1e-9
@@ -85,6 +87,61 @@ def deck(run):
     lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in SIGNALS))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+BUS_SWEEP = (-0.15, 0.45, 0.0005)
+MSB_SWEEP = (-0.2, 0.2, 0.0005)
+
+
+def threshold_deck(run, code_sets):
+    """DC thresholds of the converter's own slices at each set of trim codes.
+
+    The converter is instantiated exactly as in the transient, so that each device
+    draws the same mismatch; ideal sources then hold the sequencer's outputs at the
+    codes under test and sweep the bus and the msb's capacitor node.
+    """
+    vdd = run["vdd"]
+    vcm = vdd / 2
+    lines = ["* whole converter, dc thresholds"] + spice.preamble(run)
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
+              f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
+              f"vref_source vref_s 0 {vcm + 0.25}", "rvref vref_s vref 50",
+              f"vinp_source vinp 0 {vcm}", f"vinn_source vinn 0 {vcm}", "vclk_source clk 0 0",
+              f"vrst_source rst_n 0 {vdd}", f"ven_source en 0 {vdd}",
+              "xdut vinp vinn vcm vref clk rst_n en code0 code1 code2 code3 code4 valid vdd vss gumflash",
+              "* sequencer outputs held: coarse ladder on, fine ladder off",
+              "vhold_ladder xdut.ladder_onb 0 0", "vhold_cal xdut.cal 0 0"]
+    lines += [f"vhold_trim{k}_{bit} xdut.trim{k}_{bit} 0 0" for k in range(16) for bit in range(5)]
+    lines += [f"vforce_bus xdut.xarray.bus 0 {vcm}", f"vforce_msb xdut.xarray.a1 0 {vcm}"]
+    lines.append(".control")
+    for index, codes in enumerate(code_sets):
+        for k, code in enumerate(codes):
+            for bit in range(5):
+                lines.append(f"alter vhold_trim{k}_{bit} dc={vdd if (code >> bit) & 1 else 0}")
+        lines.append("op")
+        lines += [f'echo "vcal {index} {k} $&v(xdut.vcal{k})"' for k in range(16)]
+        for source, span, slices in (("vforce_bus", BUS_SWEEP, range(1, 16)), ("vforce_msb", MSB_SWEEP, [0])):
+            lines.append(f"dc {source} {vcm + span[0]:.4f} {vcm + span[1]:.4f} {span[2]}")
+            for k in slices:
+                lines.append(f"meas dc level{k} when v(xdut.xarray.amp{k})={vdd / 2}")
+                lines.append(f'echo "level {index} {k} $&level{k}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def thresholds(run, folder, code_sets):
+    """Gate-level thresholds (volts) and Vcal of every slice, one row a code set."""
+    log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=60)
+    shape = (len(code_sets), 16)
+    found = {}
+    for name in ("level", "vcal"):
+        table = np.full(shape, np.nan)
+        for index, k, value in re.findall(rf"(?m)^{name} (\d+) (\d+) (\S+)$", log):
+            table[int(index), int(k)] = float(value)
+        if np.isnan(table).any():
+            raise spice.SimulationError(f"thresholds: the log lacks some values of {name}")
+        found[name] = table
+    return found["level"], found["vcal"]
 
 
 def measured(log, name):
@@ -122,7 +179,8 @@ def main():
         return measure.crossing(times[window], -columns["xdut.phi_si"][window], -half)
 
     # timing
-    before = times < POWERDOWN
+    # the cosimulated outputs read 1 for a moment before the first evaluation at time 0
+    before = (times > ENABLE_RISE) & (times < POWERDOWN)
     valid_rise = measure.crossing(times[before], columns["valid"][before], half)
     first_edge = math.ceil(ENABLE_RISE / PERIOD) * PERIOD
     print(f"valid_us = {(valid_rise - ENABLE_RISE) * 1e6:.4f}")
@@ -168,7 +226,7 @@ def main():
     print("trim codes: " + " ".join(str(c) for c in trims))
     below = [max(c - 1, 0) for c in trims]
     above = [min(c + 1, 31) for c in trims]
-    levels, vcals = array_dc.thresholds(run, [trims, [16] * 16, below, above], "dc")
+    levels, vcals = thresholds(run, folder, [trims, [16] * 16, below, above])
     for label, row in (("after", levels[0]), ("before", levels[1])):
         mu = row[0] - vcm
         theta = (row[1:] - vcm) / gain

@@ -2,7 +2,7 @@
 
 gumflash is a 5-bit, 100 MS/s folding flash ADC in SKY130 whose sixteen comparators are CMOS inverters.
 Each inverter's switching point is set by its PMOS to NMOS ratio, and a series NMOS driven by a calibration voltage (Vcal) moves it.
-At every power-up a sequencer trims all sixteen thresholds by a 5-bit successive-approximation search against a resistive fine reference, and keeps the codes through power-down, so the converter calibrates within 2 µs of enable and wakes from its retained trim in eight clocks.
+At every power-up a sequencer trims all sixteen thresholds by a 5-bit successive-approximation search against a resistive fine reference, and keeps the codes through power-down, so that a wake needs no new calibration and valid rises within ten clocks of it.
 It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight receiver.
 
 ```
@@ -20,42 +20,58 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the runs named in each row.
+All figures come from the schematic (no block is drawn yet), from the runs named in each table.
+The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws; its DC thresholds are swept on the same converter instance, at the codes that the sequencer left.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| trim step, largest, LSB at the gate | ≤ 0.5 | 0.67 (tt), 0.32 (ss), 1.08 (ff) | trim bench, schematic, nominal |
-| trim reach from mid code, smallest | ≥ 90 mV | 73 mV (tt), 29 mV (ss), 122 mV (ff) | trim bench, schematic, nominal |
-| INL after a DC trim search at 27 C | | 0.33 LSB | drift bench, tt, schematic |
-| DNL after a DC trim search at 27 C | | 0.51 LSB | drift bench, tt, schematic |
-| INL at 85 C with the 27 C codes (stretch) | ≤ 0.8 LSB | 1.50 LSB | drift bench, tt, schematic |
-| calibration length | 124 cycles | 124 cycles | Icarus bench of the sequencer, tests/cases/sequencer_tb.sv |
-| sampling switch with 50 Ω source | ≤ 250 Ω | 195 Ω (ss, −40 C) | benches/blocks/frontend_ron.sp, schematic |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 29.41, 28.86 dB | 20.84, 18.70 dB | 27.14, 30.03 dB |
+| worst code error, sine and ramp | ≤ 1 code | 2, 2 | 4, 5 | 1, 1 |
+| enable to first valid code | ≤ 2.0 µs | 1.249 µs | 1.249 µs | 1.249 µs |
+| calibration length | 124 cycles | 124 | 124 | 124 |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.07, 1.18 | 2.73, 3.96 | 0.98, 1.08 |
+| DNL after trim | ≤ 0.6 LSB | 1.00, 1.00 | 1.00, 2.93 | 1.00, 1.00 |
+| missing codes after trim | 0 | 1, 1 | 4, 3 | 1, 1 |
+| offset after trim | | 0.73, 1.22 LSB | 2.69, 4.88 LSB | 0.77, 0.34 LSB |
+| gain error after trim | | −0.048, −0.081 | −0.179, −0.326 | −0.051, −0.023 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 3.24, 2.83 LSB | 1.74, 2.04 LSB | 1.74, 1.78 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 0.599, 0.596 mW | 0.313, 0.317 mW | 1.055, 1.052 mW |
+| power-down current | ≤ 2 µA at tt | 119, 126 µA | 45, 49 µA | 229, 226 µA |
+| vcm shift, calibration to conversion | | −0.31, −0.30 mV | −0.45, −0.44 mV | −0.49, −0.49 mV |
+| charge-sharing gain g | | 0.889, 0.890 | 0.902, 0.900 | 0.867, 0.869 |
+| trim step, largest, LSB at the gate | ≤ 0.5 | 0.67 | 0.32 | 1.08 |
+| trim reach from mid code, smallest | ≥ 90 mV | 73 mV | 29 mV | 122 mV |
 
-The whole-converter bench (calibration, sine, power-down, wake, ramp, then DC sweeps at the sequencer's codes) gives SNDR, code error, power, power-down current, wake error, INL, DNL and missing codes. It has not finished a run on this design yet: a 280 ns section took 7 minutes at tt on one thread, so each corner and sample needs about an hour, and its first complete run is the sign-off run. Every open row and the reason for it is in signoff/pending.
+The trim rows come from the trim bench on nominal devices.
+Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet.
+At 27 C the drift bench, which calibrates by a DC search on nominal devices, gives INL 0.33 LSB and DNL 0.51 LSB at tt, and 1.50 LSB of INL at 85 C with the same codes (stretch row, limit 0.8 LSB).
+One system run takes about 63 CPU-minutes of transient at tt (62.8 and 61.9 minutes for the two samples) and about 6 minutes of DC sweeps.
+Every unmet row and the reason for it is in signoff/pending.
 
-Comparator thresholds before trim:
+Comparator thresholds at the gate relative to vcm, from the system bench at tt, mismatch sample 1 (mV):
 
-| Slice | Target at g = 1 (mV) | Untrimmed, mid code (mV) |
-|---|---|---|
-| 0 | -3.1 | -14.4 |
-| 1 | 12.5 | 13.9 |
-| 2 | 28.1 | 29.1 |
-| 3 | 43.8 | 45.7 |
-| 4 | 59.4 | 61.9 |
-| 5 | 75.0 | 77.0 |
-| 6 | 90.6 | 91.2 |
-| 7 | 106.2 | 108.7 |
-| 8 | 121.9 | 122.1 |
-| 9 | 137.5 | 137.3 |
-| 10 | 153.1 | 153.6 |
-| 11 | 168.8 | 168.4 |
-| 12 | 184.4 | 181.8 |
-| 13 | 200.0 | 196.1 |
-| 14 | 215.6 | 210.8 |
-| 15 | 231.2 | 225.7 |
+| Slice | Target | Before trim (code 16) | Trim code | After trim |
+|---|---|---|---|---|
+| 0 | −3.1 | −16.0 | 15 | −11.5 |
+| 1 | 11.1 | 8.5 | 17 | 3.4 |
+| 2 | 25.0 | 12.4 | 16 | 12.4 |
+| 3 | 38.9 | 80.8 | 23 | 29.4 |
+| 4 | 52.8 | 57.9 | 20 | 38.8 |
+| 5 | 66.7 | 77.4 | 19 | 53.1 |
+| 6 | 80.6 | 98.6 | 19 | 70.9 |
+| 7 | 94.5 | 115.6 | 20 | 83.8 |
+| 8 | 108.4 | 98.6 | 16 | 98.6 |
+| 9 | 122.3 | 154.3 | 21 | 111.3 |
+| 10 | 136.2 | 163.3 | 20 | 122.5 |
+| 11 | 150.1 | 160.8 | 18 | 140.1 |
+| 12 | 163.9 | 181.5 | 19 | 150.1 |
+| 13 | 177.8 | 205.8 | 20 | 170.0 |
+| 14 | 191.7 | 237.9 | 20 | 188.4 |
+| 15 | 205.6 | 245.4 | 20 | 198.3 |
 
-These are DC thresholds of the slices at trim code 16 from the trim bench at tt (nominal, no mismatch), relative to vcm. The fine slices' targets shrink by the charge-sharing gain g at the gate. Thresholds after trim come from the whole-converter bench, which has not finished a run on this design yet.
+The targets are one fine unit below the ideal levels, scaled by the measured g for the fine slices.
+These are DC thresholds.
+The search trims the clocked decision, which lies about 10 mV above the DC threshold, so every slice ends below its target by about that much.
 
 ## Use
 
