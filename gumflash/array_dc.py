@@ -86,9 +86,4 @@ def thresholds(run, code_sets, name, temp=None):
     vcal_sets = [[vcal[code] for code in codes] for codes in code_sets]
     folder = run["folder"] / name
     log = spice.run(deck(run, vcal_sets, temp), folder, name)
-    levels = np.full((len(code_sets), SLICES), np.nan)
-    for index, k, level in re.findall(r"(?m)^level (\d+) (\d+) (\S+)$", log):
-        levels[int(index), int(k)] = float(level)
-    if np.isnan(levels).any():
-        raise spice.SimulationError(f"{name}: the log lacks some thresholds")
-    return levels, np.array(vcal_sets)
+    return spice.echoed(log, "level", (len(code_sets), SLICES), name), np.array(vcal_sets)

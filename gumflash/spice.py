@@ -50,6 +50,16 @@ def run(deck, folder, name, minutes=60):
     return log
 
 
+def echoed(log, label, shape, name):
+    """The values that a deck echoed as 'label row column value', as an array of shape."""
+    found = np.full(shape, np.nan)
+    for row, column, value in re.findall(rf"(?m)^{label} (\d+) (\d+) (\S+)$", log):
+        found[int(row), int(column)] = float(value)
+    if np.isnan(found).any():
+        raise SimulationError(f"{name}: the log lacks some values of {label}")
+    return found
+
+
 def table(path, columns):
     """Read a wrdata file: the sweep and each of the named columns."""
     data = np.loadtxt(path, ndmin=2)

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 
 import numpy as np
 
@@ -133,15 +132,7 @@ def thresholds(run, folder, code_sets):
     """Gate-level thresholds (volts) and Vcal of every slice, one row a code set."""
     log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=60)
     shape = (len(code_sets), 16)
-    found = {}
-    for name in ("level", "vcal"):
-        table = np.full(shape, np.nan)
-        for index, k, value in re.findall(rf"(?m)^{name} (\d+) (\d+) (\S+)$", log):
-            table[int(index), int(k)] = float(value)
-        if np.isnan(table).any():
-            raise spice.SimulationError(f"thresholds: the log lacks some values of {name}")
-        found[name] = table
-    return found["level"], found["vcal"]
+    return spice.echoed(log, "level", shape, "thresholds"), spice.echoed(log, "vcal", shape, "thresholds")
 
 
 def measured(log, name):
