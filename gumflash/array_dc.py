@@ -24,8 +24,9 @@ def trim_levels(run, temp=None):
     """Vcal at every trim code: the coarse ladder loaded by one trim mux set to each code."""
     vdd = run["vdd"]
     lines = ["* trim levels", ".option reltol=1e-4"] + spice.preamble(run, temp)
-    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0", f"vhigh high 0 {vdd}"]
-    lines.append("xcoarse ladder_onb " + " ".join(f"c{i}" for i in range(CODES)) + " vdd vss coarse_ladder")
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0", f"vhigh high 0 {vdd}",
+              f"vcm_source vcm_s 0 {vdd / 2}", "rvcm vcm_s vcm 50", f"vref_source vref_s 0 {vdd / 2 + 0.25}", "rvref vref_s vref 50"]
+    lines.append("xcoarse ladder_onb vcm vref " + " ".join(f"c{i}" for i in range(CODES)) + " vdd vss coarse_ladder")
     for code in range(CODES):
         bits = " ".join("high" if (code >> bit) & 1 else "vss" for bit in range(5))
         lines.append(f"xtrim{code} " + " ".join(f"c{i}" for i in range(CODES)) + f" {bits} vcal{code} vdd vss trim_mux")

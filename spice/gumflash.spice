@@ -147,7 +147,7 @@ xbuffer_ladder_onb ladder_on vss vss vdd vdd ladder_onb sky130_fd_sc_hd__inv_1
 * references
 xfine_ladder vref vcm cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss fine_ladder
 xfine_mux f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 fsel0 fsel1 fsel2 fsel3 fine vdd vss fine_mux
-xcoarse_ladder ladder_onb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
+xcoarse_ladder ladder_onb vcm vref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
 + c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 vdd vss coarse_ladder
 xtrim0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
 + c26 c27 c28 c29 c30 c31 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 vcal0 vdd vss trim_mux

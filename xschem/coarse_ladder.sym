@@ -12,6 +12,8 @@ L 4 60 -20 60 340 {}
 L 4 60 340 -60 340 {}
 L 4 -60 340 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=onb dir=in}
+B 5 -82.5 7.5 -77.5 12.5 {name=vcm dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=vref dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=t0 dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=t1 dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=t2 dir=out}
@@ -44,7 +46,6 @@ B 5 77.5 287.5 82.5 292.5 {name=t28 dir=out}
 B 5 77.5 297.5 82.5 302.5 {name=t29 dir=out}
 B 5 77.5 307.5 82.5 312.5 {name=t30 dir=out}
 B 5 77.5 317.5 82.5 322.5 {name=t31 dir=out}
-B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
-B 5 -2.5 357.5 2.5 362.5 {name=vss dir=inout}
-T {@symname} -40 150 0 0 0.25 0.25 {}
-T {@name} 20 -40 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=vss dir=inout}
+T {@symname} -40 -40 0 0 0.2 0.2 {}
