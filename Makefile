@@ -5,7 +5,7 @@ CORNER ?= tt
 include xschem/Makefile.netlist
 include rtl/Makefile.cosim
 
-.PHONY: all system trim drift test pytest signoff
+.PHONY: all system trim drift decision test pytest signoff
 all: build/python.stamp netlists cosim
 
 build/python.stamp: requirements.txt
@@ -20,6 +20,10 @@ trim: all
 
 drift: all
 	signoff sim signoff/gumflash.toml drift --corner tt
+
+# clocked decision against dc threshold, outside signoff
+decision: netlists
+	python3 -m gumflash.decision --corner $(CORNER)
 
 pytest: all
 	python3 -m pytest -q tests
