@@ -14,8 +14,8 @@ module sequencer (
 
   localparam int COMPARATORS = 16;
   localparam int WAIT_CYCLES = 8;
-  // e0 applies the first trial, e1 and e2 settle the fine tap, e3 to e7 resolve
-  localparam int SLOT_CYCLES = 7;
+  // e0 applies the first trial, e1 settles the fine tap, e2 to e6 resolve
+  localparam int SLOT_CYCLES = 6;
   // last decision to valid
   localparam int SETTLE_CYCLES = 4;
   localparam int CALIBRATION_CYCLES = WAIT_CYCLES + COMPARATORS * SLOT_CYCLES + SETTLE_CYCLES;
@@ -45,9 +45,9 @@ module sequencer (
     start_slot  = (state == WAIT && cycle == 7'(WAIT_CYCLES) && cal)
                || (state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel != 4'(COMPARATORS - 1));
     start_index = state == WAIT ? 4'd0 : fsel + 4'd1;
-    resolve     = state == SEARCH && step >= 3'd2;
+    resolve     = state == SEARCH && step >= 3'd1;
     finish      = state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel == 4'(COMPARATORS - 1);
-    mask        = FIRST_TRIAL >> (step - 3'd2);
+    mask        = FIRST_TRIAL >> (step - 3'd1);
     // dec 1 means the threshold is below the reference, so the bit under trial drops
     resolved    = (trim_q[fsel] & ~mask) | (dec[fsel] ? 5'd0 : mask) | (mask >> 1);
   end

@@ -62,17 +62,16 @@ module sequencer_tb;
   endtask
 
   // comparator model, decisions change just after rising edges
-  logic [3:0] tap [3] = '{4'd0, 4'd0, 4'd0};
+  logic [3:0] tap [2] = '{4'd0, 4'd0};
   int unsigned seed = 1;
 
   always @(posedge clk) begin
-    tap[2] = tap[1];
     tap[1] = tap[0];
     tap[0] = fsel;
     for (int k = 0; k < 16; k++)
       if (cal)
-        // a fresh fine tap takes two cycles, so those decisions come out wrong
-        dec[k] = (((int'(fsel) - k) * LSB_MV > threshold(k, trim[5*k +: 5])) != (tap[2] != tap[0]));
+        // a fresh fine tap takes one cycle, so that decision comes out wrong
+        dec[k] = (((int'(fsel) - k) * LSB_MV > threshold(k, trim[5*k +: 5])) != (tap[1] != tap[0]));
     if (!cal)
       dec = 16'($urandom(seed));
   end
@@ -125,8 +124,8 @@ module sequencer_tb;
     en = 1'b1;
     edges_to_valid(cycles, cal_edges);
     $display("calibration: valid after %0d cycles", cycles);
-    check(cycles == 124 && cycles == dut.CALIBRATION_CYCLES, "calibration takes 124 cycles");
-    check(cal_edges == 120 && !cal, "calibration mode over the search");
+    check(cycles == 108 && cycles == dut.CALIBRATION_CYCLES, "calibration takes 108 cycles");
+    check(cal_edges == 104 && !cal, "calibration mode over the search");
     check(trims_match() && calibrated, "trims from the threshold model");
     for (int k = 0; k < 16; k++)
       $write("%0d%s", trim[5*k +: 5], k == 15 ? "\n" : " ");
@@ -151,7 +150,7 @@ module sequencer_tb;
     rst_n = 1'b1;
     edges_to_valid(cycles, cal_edges);
     $display("reset while converting: valid after %0d cycles", cycles);
-    check(cycles == 124 && trims_match(), "recalibration after reset");
+    check(cycles == 108 && trims_match(), "recalibration after reset");
     when_clock_low(10);
 
     // abort mid-search, then calibrate from the start
@@ -161,7 +160,7 @@ module sequencer_tb;
     polarity = 1.0;
     when_clock_low(2);
     en = 1'b1;
-    repeat (60) @(negedge clk);
+    repeat (53) @(negedge clk);
     when_clock_low(1);
     check(cal && fsel == 4'd7 && !valid, "mid-search at comparator 7");
     en = 1'b0;
@@ -171,7 +170,7 @@ module sequencer_tb;
     en = 1'b1;
     edges_to_valid(cycles, cal_edges);
     $display("abort and restart: valid after %0d cycles", cycles);
-    check(cycles == 124 && cal_edges == 120 && trims_match(), "calibration restarts from the start");
+    check(cycles == 108 && cal_edges == 104 && trims_match(), "calibration restarts from the start");
     when_clock_low(10);
 
     $display("checks %0d, failures %0d", checks, failures);
