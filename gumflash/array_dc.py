@@ -20,24 +20,34 @@ def slice_sizes():
     return [found[name] for name in order]
 
 
+LADDERS = ("coarse_ladder", "coarse_ladder_low")
+# the msb and comparators 1 to 3 trim on the low ladder
+LOW_SLICES = range(4)
+
+
+def ladder_of(k):
+    return 1 if k in LOW_SLICES else 0
+
+
 def trim_levels(run, temp=None):
-    """Vcal at every trim code: the coarse ladder loaded by one trim mux set to each code."""
+    """Vcal at every trim code of each ladder, loaded by one trim mux set to each code."""
     vdd = run["vdd"]
     lines = ["* trim levels", ".option reltol=1e-4"] + spice.preamble(run, temp)
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0", f"vhigh high 0 {vdd}",
               f"vcm_source vcm_s 0 {vdd / 2}", "rvcm vcm_s vcm 50", f"vref_source vref_s 0 {vdd / 2 + 0.25}", "rvref vref_s vref 50"]
-    lines.append("xcoarse ladder_onb vcm vref " + " ".join(f"c{i}" for i in range(CODES)) + " vdd vss coarse_ladder")
-    for code in range(CODES):
-        bits = " ".join("high" if (code >> bit) & 1 else "vss" for bit in range(5))
-        lines.append(f"xtrim{code} " + " ".join(f"c{i}" for i in range(CODES)) + f" {bits} vcal{code} vdd vss trim_mux")
-        lines.append(f"cgate{code} vcal{code} vss 2f")
-    lines += [".control", "op"] + [f"echo \"vcal {code} $&v(vcal{code})\"" for code in range(CODES)] + [".endc", ".end"]
+    for index, ladder in enumerate(LADDERS):
+        taps = " ".join(f"t{index}_{i}" for i in range(CODES))
+        lines.append(f"xladder{index} ladder_onb vcm vref {taps} vdd vss {ladder}")
+        for code in range(CODES):
+            bits = " ".join("high" if (code >> bit) & 1 else "vss" for bit in range(5))
+            lines.append(f"xtrim{index}_{code} {taps} {bits} vcal{index}_{code} vdd vss trim_mux")
+            lines.append(f"cgate{index}_{code} vcal{index}_{code} vss 2f")
+    lines += [".control", "op"]
+    lines += [f"echo \"vcal {index} {code} $&v(vcal{index}_{code})\"" for index in range(len(LADDERS)) for code in range(CODES)]
+    lines += [".endc", ".end"]
     folder = run["folder"] / "trim_levels"
     log = spice.run("\n".join(lines) + "\n", folder, "trim_levels")
-    found = {int(code): float(value) for code, value in re.findall(r"(?m)^vcal (\d+) (\S+)$", log)}
-    if sorted(found) != list(range(CODES)):
-        raise spice.SimulationError("trim_levels: the log lacks some trim levels")
-    return np.array([found[code] for code in range(CODES)])
+    return spice.echoed(log, "vcal", (len(LADDERS), CODES), "trim_levels")
 
 
 def deck(run, vcal_sets, temp=None):
@@ -84,7 +94,7 @@ def deck(run, vcal_sets, temp=None):
 def thresholds(run, code_sets, name, temp=None):
     """Gate-level thresholds (volts) of every slice and their Vcal, one row a code set."""
     vcal = trim_levels(run, temp)
-    vcal_sets = [[vcal[code] for code in codes] for codes in code_sets]
+    vcal_sets = [[vcal[ladder_of(k), code] for k, code in enumerate(codes)] for codes in code_sets]
     folder = run["folder"] / name
     log = spice.run(deck(run, vcal_sets, temp), folder, name)
     return spice.echoed(log, "level", (len(code_sets), SLICES), name), np.array(vcal_sets)

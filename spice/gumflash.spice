@@ -147,16 +147,19 @@ xbuffer_ladder_onb ladder_on vss vss vdd vdd ladder_onb sky130_fd_sc_hd__inv_1
 * references
 xfine_ladder vref vcm cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss fine_ladder
 xfine_mux f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 fsel0 fsel1 fsel2 fsel3 fine vdd vss fine_mux
-xcoarse_ladder ladder_onb vcm vref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
-+ c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 vdd vss coarse_ladder
-xtrim0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
-+ c26 c27 c28 c29 c30 c31 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 vcal0 vdd vss trim_mux
-xtrim1 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
-+ c26 c27 c28 c29 c30 c31 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 vcal1 vdd vss trim_mux
-xtrim2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
-+ c26 c27 c28 c29 c30 c31 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 vcal2 vdd vss trim_mux
-xtrim3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
-+ c26 c27 c28 c29 c30 c31 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 vcal3 vdd vss trim_mux
+xcoarse_ladder ladder_onb vcm vref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18
++ c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 vdd vss coarse_ladder
+* the msb and comparators 1 to 3 trim on a ladder of their own
+xcoarse_low ladder_onb vcm vref l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19
++ l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 vdd vss coarse_ladder_low
+xtrim0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25
++ l26 l27 l28 l29 l30 l31 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 vcal0 vdd vss trim_mux
+xtrim1 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25
++ l26 l27 l28 l29 l30 l31 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 vcal1 vdd vss trim_mux
+xtrim2 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25
++ l26 l27 l28 l29 l30 l31 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 vcal2 vdd vss trim_mux
+xtrim3 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25
++ l26 l27 l28 l29 l30 l31 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 vcal3 vdd vss trim_mux
 xtrim4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25
 + c26 c27 c28 c29 c30 c31 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 vcal4 vdd vss trim_mux
 xtrim5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25

@@ -16,6 +16,17 @@ STEP_OHMS = 194.0
 OHMS_PER_UM = 56.6
 END_UM = 1.284
 
+# Each ladder pins its replica's threshold at codes 0, 16 and 31 to levels in
+# 6.25 mV units above vcm (d) or below it (r). The low ladder serves the msb and
+# comparators 1 to 3, whose thresholds near vcm drift away from slice 8's over
+# the corners.
+LADDERS = {
+    "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0,
+                      "pins": (("b", "t0", "d34"), ("m", "t16", "d17"), ("t", "t31", "d1"))},
+    "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 13,
+                          "pins": (("b", "t0", "d21"), ("m", "t16", "d4"), ("t", "t31", "r13"))},
+}
+
 MOS_AREAS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -76,7 +87,7 @@ def pins():
     return (["onb", "vcm", "vref"], [f"t{k}" for k in range(TAPS)], ["vdd", "vss"])
 
 
-def schematic():
+def schematic(ladder):
     sheet = Sheet()
     inputs, outputs, supplies = pins()
     for row, name in enumerate(inputs):
@@ -89,41 +100,55 @@ def schematic():
 
     sheet.inverter(-500, -1000, "x1", "onb", "on")
 
-    # reference levels between vcm and vref
-    sheet.mos(-300, -1000, "MS1", "nfet_01v8_lvt", 0.84, 0.15, "vref", "on", "d40", "vss", "divider off in power-down")
-    sheet.mos(-300, -900, "MS2", "pfet_01v8_lvt", 0.84, 0.35, "vref", "onb", "d40", "vdd")
+    # reference levels in 6.25 mV units above vcm (d) and below it (r)
+    sheet.mos(-300, -1000, "MS1", "nfet_01v8_lvt", 0.84, 0.15, "vref", "on", f"d{REFERENCE_UNITS}", "vss",
+              "divider off in power-down")
+    sheet.mos(-300, -900, "MS2", "pfet_01v8_lvt", 0.84, 0.35, "vref", "onb", f"d{REFERENCE_UNITS}", "vdd")
     for unit in range(REFERENCE_UNITS, 0, -1):
         below = f"d{unit - 1}" if unit > 1 else "vcm"
         note = "40 units of 6.25 mV, about 0.7 uA" if unit == REFERENCE_UNITS else None
         sheet.resistor(-100, -1000 + 70 * (REFERENCE_UNITS - unit), f"RD{unit}", "res_high_po_0p35", 8, f"d{unit}", below, note)
+    if ladder["below"]:
+        # The return string carries the divider's current from vcm to vss, so the
+        # vcm pin carries almost none. Its lower part is one long resistor.
+        for unit in range(1, ladder["below"] + 1):
+            above = f"r{unit - 1}" if unit > 1 else "vcm"
+            sheet.resistor(200, -1000 + 70 * unit, f"RR{unit}", "res_high_po_0p35", 8, above, f"r{unit}")
+        # vcm over the divider's current is 144 units at tt, each 8 um plus 0.969 um of ends
+        rest = (144 - ladder["below"]) * (8 + 0.969) - 0.969
+        sheet.resistor(200, -1000 + 70 * (ladder["below"] + 1), "RRB", "res_high_po_0p35", round(rest, 1),
+                       f"r{ladder['below']}", "return", "rest of the return string")
+        sheet.mos(200, 300, "MS3", "nfet_01v8_lvt", 0.84, 0.15, "return", "on", "vss", "vss", "return string off in power-down")
 
     # The replica header is wide because its drop moves every replica's threshold.
     sheet.mos(300, -1000, "MH1", "pfet_01v8_lvt", 40, 0.35, "vh", "onb", "vdd", "vdd", "replica header, 2 mV drop")
     sheet.mos(300, -900, "MH2", "pfet_01v8_lvt", 8, 0.35, "vf", "onb", "vdd", "vdd", "follower header")
 
-    # two servo loops: each replica's threshold is pinned to a reference level
-    # by the follower that drives its own trim gate and one end of the ladder
-    loops = (("b", "t0", "d34", "x_b"), ("t", "t31", "d1", "x_t"))
-    for column, (end, tap, reference, out) in enumerate(loops):
+    # three servo loops: each replica's threshold is pinned to a reference level
+    # by the follower that drives its own trim gate and one tap of the ladder
+    lp, w3 = ladder["replica"]
+    for column, (end, tap, reference) in enumerate(ladder["pins"]):
         x0 = 600 + 900 * column
+        out = f"x_{end}"
         for copy in range(REPLICAS):
             y = -1000 + 300 * copy
-            first = copy == 0
-            sheet.mos(x0, y, f"M{end.upper()}P{copy}", "pfet_01v8_lvt", 0.42, 1.0, out, reference, "vh", "vdd",
-                      "slice 8 replica, twelve copies for slew" if first else None)
+            note = f"replica of {ladder['copy']}, twelve copies for slew" if copy == 0 else None
+            sheet.mos(x0, y, f"M{end.upper()}P{copy}", "pfet_01v8_lvt", 0.42, lp, out, reference, "vh", "vdd", note)
             sheet.mos(x0, y + 100, f"M{end.upper()}N{copy}", "nfet_01v8_lvt", 0.5, 0.3, out, reference, f"s_{end}", "vss")
-            sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", 2.0, 1.0, f"s_{end}", tap, "vss", "vss")
+            sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", w3, 1.0, f"s_{end}", tap, "vss", "vss")
         sheet.mos(x0 + 400, -1000, f"MF{end.upper()}", "nfet_01v8_lvt", 30, 0.15, "vf", out, tap, "vss",
                   "follower, 1/gm well below the ladder")
         sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, "0.4 pF, dominant pole")
         sheet.mos(x0 + 400, -600, f"MZ{end.upper()}", "pfet_01v8_lvt", 0.42, 0.35, out, "on", "vref", "vdd",
                   "parks the loop near its level in power-down")
 
-    # ladder sink: its current stays above the ladder's at every corner
-    sheet.resistor(2500, -1000, "RSINK", "res_high_po_1p41", 20, "t0", "vss", "12 kohm sink, 37 uA")
+    # Sinks at the bottom and the middle let each follower steer its tap both
+    # ways, with a current above the ladder's at every corner.
+    sheet.resistor(3300, -1000, "RSINK0", "res_high_po_0p35", 16, "t0", "vss", "17 kohm sinks, about 30 uA")
+    sheet.resistor(3300, -800, "RSINK16", "res_high_po_0p35", 16, "t16", "vss")
     for step, weight in enumerate(STEP_WEIGHTS):
         length = round(STEP_OHMS * weight / OHMS_PER_UM - END_UM, 3)
-        sheet.resistor(2800, -1000 + 70 * step, f"RL{step}", "res_high_po_5p73", length, f"t{step + 1}", f"t{step}",
+        sheet.resistor(3600, -1000 + 70 * step, f"RL{step}", "res_high_po_5p73", length, f"t{step + 1}", f"t{step}",
                        "graded steps, about 6 kohm in all" if step == 0 else None)
     return "\n".join(sheet.lines) + "\n"
 
@@ -147,5 +172,6 @@ def symbol():
 
 
 if __name__ == "__main__":
-    (HERE / "coarse_ladder.sch").write_text(schematic())
-    (HERE / "coarse_ladder.sym").write_text(symbol())
+    for name, ladder in LADDERS.items():
+        (HERE / f"{name}.sch").write_text(schematic(ladder))
+        (HERE / f"{name}.sym").write_text(symbol())
