@@ -13,7 +13,7 @@ FINE = (-0.02, 0.02, 0.0005)
 def slice_sizes():
     """The msb and fine comparators' parameters, in slice order, as the array instantiates them."""
     text = (spice.ROOT / "spice/cmp_array.spice").read_text()
-    found = dict(re.findall(r"(?m)^x(msb|c\d+) (?:\S+ ){7}cmp_slice (.*)$", text))
+    found = dict(re.findall(r"(?m)^x(msb|c\d+) (?:\S+ ){8}cmp_slice (.*)$", text))
     order = ["msb"] + [f"c{k}" for k in range(1, SLICES)]
     if sorted(found) != sorted(order):
         raise spice.SimulationError(f"spice/cmp_array.spice has comparators {sorted(found)}")
@@ -54,7 +54,7 @@ def deck(run, vcal_sets, temp=None):
     for k, params in enumerate(slice_sizes()):
         lines.append(f"vtrim{k} vcal{k} 0 {vcal_sets[0][k]:.6f}")
         lines.append(f"voffset{k} in{k} sweep 0")
-        lines.append(f"xs{k} in{k} vcal{k} clock out{k} amp{k} vdd vss cmp_slice {params}")
+        lines.append(f"xs{k} in{k} vcal{k} clock clock out{k} amp{k} vdd vss cmp_slice {params}")
     lines.append(".control")
 
     def sweep(span, name, echo=None):

@@ -46,7 +46,20 @@ def header(corner):
     return lines
 
 
-def circuit(corner, vcal, clock):
+def trim_levels(corner, folder):
+    """Vcal at every code from an operating point of the coarse ladder loaded by the trim muxes."""
+    header_path = folder / "header.spice"
+    header_path.write_text("\n".join(header(corner)) + "\n")
+    build = spice.ROOT / "build/xschem"
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text("".join(f'.include "{build}/{cell}.spice"\n'
+                                    for cell in ("cmp_slice", "clock_gen", "coarse_ladder", "trim_mux",
+                                                 "fine_ladder", "fine_mux")))
+    run = {"vdd": CORNERS[corner]["vdd"], "header": header_path, "netlist": netlist_path, "folder": folder}
+    return array_dc.trim_levels(run)
+
+
+def circuit(corner, vcal, msb_vcal, clock):
     """Clock generator and comparator array in calibration mode, Vcal held by ideal bench sources."""
     vdd = CORNERS[corner]["vdd"]
     vcm = vdd / 2
@@ -66,7 +79,7 @@ def circuit(corner, vcal, clock):
               "xarray vinp vinn vcm fine phi_si phi_sib phi_sc phi_scb phi_r phi_rb phi_m phi_f phi_l "
               + " ".join(f"vcal{k}" for k in range(16)) + " " + " ".join(f"dec{k}" for k in range(16))
               + " vdd vss cmp_array"]
-    lines += [f"vtrim{k} vcal{k} 0 {vcal}" for k in range(16)]
+    lines += [f"vtrim0 vcal0 0 {msb_vcal}"] + [f"vtrim{k} vcal{k} 0 {vcal}" for k in range(1, 16)]
     return lines
 
 
@@ -80,7 +93,7 @@ def dc_deck(corner, vcal):
              f'.include "{spice.KIT_CELLS}"', f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0",
              f"vtrim vcal 0 {vcal}", f"vsweep sweep 0 {vcm}"]
     for k in DC_SLICES:
-        lines += [f"voffset{k} in{k} sweep 0", f"xs{k} in{k} vcal clock out{k} amp{k} vdd vss cmp_slice {sizes[k]}"]
+        lines += [f"voffset{k} in{k} sweep 0", f"xs{k} in{k} vcal clock clock out{k} amp{k} vdd vss cmp_slice {sizes[k]}"]
     lines += [".control", f"dc vsweep {vcm - 0.1:.4f} {vcm + 0.35:.4f} 0.001"]
     for k in DC_SLICES:
         lines += [f"meas dc coarse{k} when v(amp{k})={vdd / 2}", f"let shift{k} = coarse{k} - {vcm}",
@@ -138,10 +151,25 @@ def search_sources(centres, vdd):
     return lines
 
 
-def tran_deck(corner, vcal, centres):
+def msb_trim(vcal, low, targets):
+    """The msb's Vcal: the level under test in its own blocks, else the one that sets its threshold lowest.
+
+    The early latch picks the fold, so the warm-up and the fine slices' blocks need
+    the msb well below their levels, as the trimmed msb is in calibration.
+    """
+    points = [(0.0, low)]
+    for b, target in enumerate(targets):
+        level = vcal if target in ("msb", "early") else low
+        change = sample_edge(b * DECISIONS) - 4e-9
+        points += [(change, points[-1][1]), (change + 100e-12, level)]
+    return pwl(points)
+
+
+def tran_deck(corner, vcal, low, centres):
     vdd = CORNERS[corner]["vdd"]
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
-    lines = ["* clocked decisions"] + circuit(corner, vcal, clock) + search_sources(centres, vdd)
+    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal, low, centres), clock)
+    lines += search_sources(centres, vdd)
     count = len(centres) * DECISIONS
     first = -len(GAIN_LEVELS[1:])
     saved = ["fine_s", "phi_f", "xarray.bus", "xarray.a1", "xarray.msb_early", "dec0", "dec1", "dec8", "dec15"]
@@ -191,14 +219,19 @@ def decision_node(target):
 def main():
     parser = argparse.ArgumentParser(description="clocked decision against dc threshold of the array's slices")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--vcal", type=float, default=0.8)
+    parser.add_argument("--vcal", type=float, help="Vcal of every slice; mid code of the coarse ladder if absent")
     arguments = parser.parse_args()
-    corner, vcal = arguments.corner, arguments.vcal
+    corner = arguments.corner
     vdd = CORNERS[corner]["vdd"]
     vcm = vdd / 2
     folder = spice.ROOT / "build/decision" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "trim_levels").mkdir(exist_ok=True)
+    (folder / "trim_levels/.spiceinit").write_text(SPICEINIT)
+    levels = trim_levels(corner, folder)
+    vcal = arguments.vcal if arguments.vcal is not None else float(levels[16])
+    low = float(levels.max())
 
     log = spice.run(dc_deck(corner, vcal), folder, "dc", minutes=10)
     dc = {int(k): float(v) for k, v in re.findall(r"(?m)^dc (\d+) (\S+)$", log)}
@@ -208,7 +241,7 @@ def main():
     # the msb and the early latch see Cs1 alone, the fine slices the bus
     centres = {t: gate_dc[t] if t in ("msb", "early") else vcm + (gate_dc[t] - vcm) / GAIN_GUESS for t in SLICES}
 
-    log = spice.run(tran_deck(corner, vcal, centres), folder, "search", minutes=30)
+    log = spice.run(tran_deck(corner, vcal, low, centres), folder, "search", minutes=30)
     cpu = float(re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log).group(1))
     state = {int(b): float(v) for b, v in re.findall(r"(?m)^state (\d+) (\S+)$", log)}
     warm = len(GAIN_LEVELS) - 1
@@ -217,7 +250,7 @@ def main():
     gain = float(np.mean(gains))
     found = {name: values[warm:] for name, values in found.items()}
 
-    print(f"corner {corner}, vdd {vdd} V, vcal {vcal} V, charge-sharing gain {gain:.4f} ({gains[0]:.4f}, {gains[1]:.4f})")
+    print(f"corner {corner}, vdd {vdd} V, vcal {vcal:.4f} V, msb vcal outside its blocks {low:.4f} V, charge-sharing gain {gain:.4f} ({gains[0]:.4f}, {gains[1]:.4f})")
     print("levels in mV from vcm; offset, overdrive at the latch and charge shift in mV at the gate; sampling pedestal in mV on Cs1")
     print(f"{'slice':>6} {'dc':>9} {'flip':>9} {'offset':>8} {'resolve':>8} {'charge':>8} {'pedestal':>9}")
     figures = {}

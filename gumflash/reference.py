@@ -26,7 +26,7 @@ def wake_deck(run):
     for k, (code, params) in enumerate(zip(FIXED_CODES, array_dc.slice_sizes())):
         bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(5))
         lines.append(f"xtrim{k} {taps} {bits} vcal{k} vdd vss trim_mux")
-        lines.append(f"xslice{k} vcm vcal{k} vss out{k} amp{k} vdd vss cmp_slice {params}")
+        lines.append(f"xslice{k} vcm vcal{k} vss vss out{k} amp{k} vdd vss cmp_slice {params}")
     lines.append(".save " + " ".join(f"v(vcal{k})" for k in range(16)) + " " + " ".join(f"v(c{k})" for k in range(TAPS)))
     lines += [".control", "tran 0.1n 400n"]
     for k in range(16):

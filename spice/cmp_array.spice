@@ -13,11 +13,12 @@ xsample_vcm vcm a2 phi_sc phi_scb vdd vss sample_switch
 xcs1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* The msb has no preset, because the early latch reads it 0.7 ns after sampling.
 * msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
 * captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
 * keep each device's width, and so its model bin, the same as in the fine slices.
-xmsb a1 vcal0 phi_l dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
-xdummy a2 vcal0 phi_l dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
+xmsb a1 vcal0 phi_l vss dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
+xdummy a2 vcal0 phi_l vss dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
 
 * early msb latch for the fold only. The trim search reads dec0 from the rising-edge
 * latch, because Vcal has had only 0.7 ns to settle when the early latch captures.
@@ -32,23 +33,31 @@ xs1 a1 bus s1 s1b vdd vss fold_switch
 xs2 a2 bus s2 s2b vdd vss fold_switch
 xreset bus vcm phi_r phi_rb vdd vss reset_switch
 
+* Each fine slice's x is held at its gain stage's switching point from phi_m until
+* the folded bus has settled, so that the slice resolves from there and not from
+* where the bus reset left it. phi_m and phi_f are low in power-down.
+* releases the preset after the fold
+xrelease phi_f vss vss vdd vdd release sky130_fd_sc_hd__clkdlybuf4s25_1
+* fifteen minimum gates
+xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_1
+
 * fine comparators: pmos length sets each threshold at mid trim and M3 width
 * the trim gain, so that every slice follows the coarse ladder's replica of slice 8
-xc1 bus vcal1 phi_l dec1 amp1 vdd vss cmp_slice wp=0.42 lp=0.99 w3=3.06 l3=1.0
-xc2 bus vcal2 phi_l dec2 amp2 vdd vss cmp_slice wp=0.42 lp=0.96 w3=2.98 l3=1.0
-xc3 bus vcal3 phi_l dec3 amp3 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.91 l3=1.0
-xc4 bus vcal4 phi_l dec4 amp4 vdd vss cmp_slice wp=0.42 lp=0.94 w3=2.70 l3=1.0
-xc5 bus vcal5 phi_l dec5 amp5 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.59 l3=1.0
-xc6 bus vcal6 phi_l dec6 amp6 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.44 l3=1.0
-xc7 bus vcal7 phi_l dec7 amp7 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.30 l3=1.0
-xc8 bus vcal8 phi_l dec8 amp8 vdd vss cmp_slice wp=0.42 lp=1.00 w3=2.00 l3=1.0
-xc9 bus vcal9 phi_l dec9 amp9 vdd vss cmp_slice wp=0.42 lp=0.72 w3=2.69 l3=1.0
-xc10 bus vcal10 phi_l dec10 amp10 vdd vss cmp_slice wp=0.42 lp=0.60 w3=3.15 l3=1.0
-xc11 bus vcal11 phi_l dec11 amp11 vdd vss cmp_slice wp=0.42 lp=0.53 w3=3.46 l3=1.0
-xc12 bus vcal12 phi_l dec12 amp12 vdd vss cmp_slice wp=0.42 lp=0.47 w3=3.77 l3=1.0
-xc13 bus vcal13 phi_l dec13 amp13 vdd vss cmp_slice wp=0.42 lp=0.45 w3=3.87 l3=1.0
-xc14 bus vcal14 phi_l dec14 amp14 vdd vss cmp_slice wp=0.42 lp=0.43 w3=3.97 l3=1.0
-xc15 bus vcal15 phi_l dec15 amp15 vdd vss cmp_slice wp=0.42 lp=0.41 w3=4.05 l3=1.0
+xc1 bus vcal1 phi_l preset dec1 amp1 vdd vss cmp_slice wp=0.42 lp=0.99 w3=3.06 l3=1.0
+xc2 bus vcal2 phi_l preset dec2 amp2 vdd vss cmp_slice wp=0.42 lp=0.96 w3=2.98 l3=1.0
+xc3 bus vcal3 phi_l preset dec3 amp3 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.91 l3=1.0
+xc4 bus vcal4 phi_l preset dec4 amp4 vdd vss cmp_slice wp=0.42 lp=0.94 w3=2.70 l3=1.0
+xc5 bus vcal5 phi_l preset dec5 amp5 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.59 l3=1.0
+xc6 bus vcal6 phi_l preset dec6 amp6 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.44 l3=1.0
+xc7 bus vcal7 phi_l preset dec7 amp7 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.30 l3=1.0
+xc8 bus vcal8 phi_l preset dec8 amp8 vdd vss cmp_slice wp=0.42 lp=1.00 w3=2.00 l3=1.0
+xc9 bus vcal9 phi_l preset dec9 amp9 vdd vss cmp_slice wp=0.42 lp=0.72 w3=2.69 l3=1.0
+xc10 bus vcal10 phi_l preset dec10 amp10 vdd vss cmp_slice wp=0.42 lp=0.60 w3=3.15 l3=1.0
+xc11 bus vcal11 phi_l preset dec11 amp11 vdd vss cmp_slice wp=0.42 lp=0.53 w3=3.46 l3=1.0
+xc12 bus vcal12 phi_l preset dec12 amp12 vdd vss cmp_slice wp=0.42 lp=0.47 w3=3.77 l3=1.0
+xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.42 lp=0.45 w3=3.87 l3=1.0
+xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.42 lp=0.43 w3=3.97 l3=1.0
+xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.42 lp=0.41 w3=4.05 l3=1.0
 
 * estimated wire loads
 cwire_bus bus vss 10f

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -400 -300 0 0 {name=p_in lab=in}
 C {ipin.sym} -400 -260 0 0 {name=p_vcal lab=vcal}
 C {ipin.sym} -400 -220 0 0 {name=p_clk lab=clk}
+C {ipin.sym} -400 -200 0 0 {name=p_preset lab=preset}
 C {opin.sym} -400 -180 0 0 {name=p_out lab=out}
 C {opin.sym} -400 -160 0 0 {name=p_amp lab=amp}
 C {iopin.sym} -400 -140 0 0 {name=p_vdd lab=vdd}
@@ -111,3 +112,22 @@ C {lab_pin.sym} 660 -10 0 0 {name=l_x1_-90_-10 lab=clk}
 C {lab_pin.sym} 660 10 0 0 {name=l_x1_-90_10 lab=amp}
 C {lab_pin.sym} 840 -10 0 1 {name=l_x1_90_-10 lab=out}
 T {output latch, captures on the rising clock} 670 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M6
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 190 0 1 {name=l_M6_D lab=x}
+C {lab_pin.sym} 380 220 0 0 {name=l_M6_G lab=preset}
+C {lab_pin.sym} 420 250 0 1 {name=l_M6_S lab=amp}
+C {lab_pin.sym} 420 220 0 1 {name=l_M6_B lab=vss}
+T {minimum: holds x at the gain stage's switching point until the fold} 460 210 0 0 0.2 0.2 {}

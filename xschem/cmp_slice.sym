@@ -14,6 +14,7 @@ L 4 -60 50 -60 -50 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vcal dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=clk dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=preset dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=amp dir=out}
 L 4 60 30 80 30 {}
@@ -22,6 +23,7 @@ B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 30 -60 30 {}
+L 4 -80 40 -60 40 {}
 L 4 60 0 80 0 {}
 L 4 0 -70 0 -50 {}
 L 4 0 50 0 70 {}
