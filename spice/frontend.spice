@@ -33,6 +33,17 @@ xhold_p hold phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xhold_n hold middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * grounds the bottom plate on phib rising
 xhold_f vdd phib hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The nmos channel leaves about 6 mV on 1 pF at turn-off whatever the level, since
+* its gate swings by the input plus 0.83 vdd. A vdd step through xcompensate returns
+* that charge two gate delays after phib rises, once boost has opened the switch.
+* minimum, delays phib
+xdelay_p delayed_b phib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay_n delayed_b phib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, drives xcompensate
+xstep_p step delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstep_n step delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 3.0 fF, returns the turn-off charge of xnmos
+xcompensate out step sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 .ends sample_switch
 
 * b is the bus side, the shared drain of two fingers

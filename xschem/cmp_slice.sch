@@ -114,7 +114,7 @@ C {lab_pin.sym} 840 -10 0 1 {name=l_x1_90_-10 lab=out}
 T {output latch, captures on the rising clock} 670 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M6
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,4 +130,61 @@ C {lab_pin.sym} 420 190 0 1 {name=l_M6_D lab=x}
 C {lab_pin.sym} 380 220 0 0 {name=l_M6_G lab=preset}
 C {lab_pin.sym} 420 250 0 1 {name=l_M6_S lab=amp}
 C {lab_pin.sym} 420 220 0 1 {name=l_M6_B lab=vss}
-T {minimum: holds x at the gain stage's switching point until the fold} 460 210 0 0 0.2 0.2 {}
+T {holds x at the gain stage's switching point until after the fold} 460 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 160 0 0 {name=M7
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 770 190 0 1 {name=l_M7_D lab=preset_b}
+C {lab_pin.sym} 730 160 0 0 {name=l_M7_G lab=preset}
+C {lab_pin.sym} 770 130 0 1 {name=l_M7_S lab=vdd}
+C {lab_pin.sym} 770 160 0 1 {name=l_M7_B lab=vdd}
+T {minimum: preset inverted for M9} 810 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 260 0 0 {name=M8
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 770 230 0 1 {name=l_M8_D lab=preset_b}
+C {lab_pin.sym} 730 260 0 0 {name=l_M8_G lab=preset}
+C {lab_pin.sym} 770 290 0 1 {name=l_M8_S lab=vss}
+C {lab_pin.sym} 770 260 0 1 {name=l_M8_B lab=vss}
+T {minimum} 810 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=M9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 310 0 1 {name=l_M9_D lab=x}
+C {lab_pin.sym} 380 340 0 0 {name=l_M9_G lab=preset_b}
+C {lab_pin.sym} 420 370 0 1 {name=l_M9_S lab=x}
+C {lab_pin.sym} 420 340 0 1 {name=l_M9_B lab=vss}
+T {half of M6: takes back the charge that M6 leaves on x} 460 330 0 0 0.2 0.2 {}
