@@ -23,6 +23,9 @@ DC_SLICES = [0, 1, 8, 15]
 # search span either side of the first guess, and decisions per slice
 SPAN = 0.032
 DECISIONS = 12
+# the first cycle of each block only settles the slice at its new level, since the
+# previous block's level would otherwise decide the first step
+BLOCK = DECISIONS + 1
 GAIN_GUESS = 0.89
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -130,16 +133,16 @@ def search_sources(centres, vdd):
         change = sample_edge(j) - 4e-9
         centre += [(change, centre[-1][1]), (change + 100e-12, vcm + level)]
     for b, (target, level) in enumerate(centres.items()):
-        first = sample_edge(b * DECISIONS)
+        first = sample_edge(b * BLOCK)
         centre += [(first - 4e-9, centre[-1][1]), (first - 3.9e-9, level)]
         flag = [(0.0, 0.0)]
         for i in range(DECISIONS):
-            opens = sample_edge(b * DECISIONS + i) + 6e-9
+            opens = sample_edge(b * BLOCK + 1 + i) + 6e-9
             flag += [(opens, 0.0), (opens + 50e-12, 1.0), (opens + 1e-9, 1.0), (opens + 1.05e-9, 0.0)]
             step += [(opens - 0.5e-9, SPAN / 2 ** (i + 1)), (opens + 1.5e-9, SPAN / 2 ** (i + 1))]
         block = [(0.0, 0.0), (first - 4e-9, 0.0), (first - 3.9e-9, 1.0)]
         if b + 1 < len(centres):
-            after = sample_edge((b + 1) * DECISIONS)
+            after = sample_edge((b + 1) * BLOCK)
             block += [(after - 4e-9, 1.0), (after - 3.9e-9, 0.0)]
         node = decision_node(target)
         lines += [f"vwindow{b} window{b} 0 {pwl(flag)}", f"vblock{b} block{b} 0 {pwl(block)}",
@@ -160,7 +163,7 @@ def msb_trim(vcal, low, targets):
     points = [(0.0, low)]
     for b, target in enumerate(targets):
         level = vcal if target in ("msb", "early") else low
-        change = sample_edge(b * DECISIONS) - 4e-9
+        change = sample_edge(b * BLOCK) - 4e-9
         points += [(change, points[-1][1]), (change + 100e-12, level)]
     return pwl(points)
 
@@ -170,7 +173,7 @@ def tran_deck(corner, vcal, low, centres):
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
     lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal, low, centres), clock)
     lines += search_sources(centres, vdd)
-    count = len(centres) * DECISIONS
+    count = len(centres) * BLOCK
     first = -len(GAIN_LEVELS[1:])
     saved = ["fine_s", "phi_f", "xarray.bus", "xarray.a1", "xarray.msb_early", "dec0", "dec1", "dec8", "dec15"]
     lines.append(".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(f"v(state{b})" for b in range(len(centres))))
@@ -245,7 +248,7 @@ def main():
     cpu = float(re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log).group(1))
     state = {int(b): float(v) for b, v in re.findall(r"(?m)^state (\d+) (\S+)$", log)}
     warm = len(GAIN_LEVELS) - 1
-    found = samples(log, -warm, len(SLICES) * DECISIONS)
+    found = samples(log, -warm, len(SLICES) * BLOCK)
     gains = (found["bus"][:warm] - found["rest"][:warm]) / (found["held"][:warm] - vcm)
     gain = float(np.mean(gains))
     found = {name: values[warm:] for name, values in found.items()}
@@ -255,8 +258,8 @@ def main():
     print(f"{'slice':>6} {'dc':>9} {'flip':>9} {'offset':>8} {'resolve':>8} {'charge':>8} {'pedestal':>9}")
     figures = {}
     for b, t in enumerate(SLICES):
-        last = (b + 1) * DECISIONS - 1
-        part = slice(b * DECISIONS, last + 1)
+        last = (b + 1) * BLOCK - 1
+        part = slice(b * BLOCK + 1, last + 1)
         flip = centres[t] + state[b]
         g = 1.0 if t in ("msb", "early") else gain
         offset = offset_at_gate(flip, gate_dc[t], vcm, g)

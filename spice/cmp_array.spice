@@ -36,8 +36,8 @@ xreset bus vcm phi_r phi_rb vdd vss reset_switch
 * Each fine slice's x is held at its gain stage's switching point from phi_m until
 * the folded bus has settled, so that the slice resolves from there and not from
 * where the bus reset left it. phi_m and phi_f are low in power-down.
-* releases the preset after the fold
-xrelease phi_f vss vss vdd vdd release sky130_fd_sc_hd__clkdlybuf4s25_1
+* releases the preset a buffer delay after the fold, once the bus has nearly settled
+xrelease phi_f vss vss vdd vdd release sky130_fd_sc_hd__clkdlybuf4s50_1
 * fifteen minimum gates
 xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_1
 

@@ -27,3 +27,17 @@ def test_search_steps_halve():
     values = [float(v) for v in step.split("(")[1].rstrip(")").split()[1::2]]
     assert values[0] == pytest.approx(decision.SPAN / 2)
     assert values[2 * (decision.DECISIONS - 1)] == pytest.approx(decision.SPAN / 2 ** decision.DECISIONS)
+
+
+def test_msb_trim_follows_blocks():
+    # mid code in the msb's own blocks, the lowering level in the warm-up and the fine blocks
+    points = decision.msb_trim(0.54, 0.57, ["msb", 1]).split("(")[1].rstrip(")").split()
+    values = [float(v) for v in points[1::2]]
+    assert values == [0.57, 0.57, 0.54, 0.54, 0.57]
+
+
+def test_blocks_begin_with_a_settling_cycle():
+    lines = decision.search_sources({"msb": 0.9, 1: 0.93}, 1.8)
+    window = next(line for line in lines if line.startswith("vwindow1"))
+    first_open = float(window.split("(")[1].split()[2])
+    assert first_open == pytest.approx(decision.sample_edge(decision.BLOCK + 1) + 6e-9)
