@@ -23,6 +23,9 @@ DC_SLICES = [0, 1, 8, 15]
 # search span either side of the first guess, and decisions per slice
 SPAN = 0.032
 DECISIONS = 12
+# the first cycle of each block only settles the slice at its new level, since the
+# previous block's level would otherwise decide the first step
+BLOCK = DECISIONS + 1
 GAIN_GUESS = 0.89
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -46,8 +49,21 @@ def header(corner):
     return lines
 
 
-def circuit(corner, vcal, clock):
-    """Clock generator and comparator array in calibration mode, Vcal held by ideal bench sources."""
+def trim_levels(corner, folder):
+    """Vcal at every code from an operating point of the coarse ladder loaded by the trim muxes."""
+    header_path = folder / "header.spice"
+    header_path.write_text("\n".join(header(corner)) + "\n")
+    build = spice.ROOT / "build/xschem"
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text("".join(f'.include "{build}/{cell}.spice"\n'
+                                    for cell in ("cmp_slice", "clock_gen", "coarse_ladder", "coarse_ladder_low", "trim_mux",
+                                                 "fine_ladder", "fine_mux")))
+    run = {"vdd": CORNERS[corner]["vdd"], "header": header_path, "netlist": netlist_path, "folder": folder}
+    return array_dc.trim_levels(run)
+
+
+def circuit(corner, vcal, msb_vcal, clock):
+    """Clock generator and comparator array in calibration mode, each Vcal held at its ladder's level, vcal[ladder]."""
     vdd = CORNERS[corner]["vdd"]
     vcm = vdd / 2
     build = spice.ROOT / "build/xschem"
@@ -66,7 +82,7 @@ def circuit(corner, vcal, clock):
               "xarray vinp vinn vcm fine phi_si phi_sib phi_sc phi_scb phi_r phi_rb phi_m phi_f phi_l "
               + " ".join(f"vcal{k}" for k in range(16)) + " " + " ".join(f"dec{k}" for k in range(16))
               + " vdd vss cmp_array"]
-    lines += [f"vtrim{k} vcal{k} 0 {vcal}" for k in range(16)]
+    lines += [f"vtrim0 vcal0 0 {msb_vcal}"] + [f"vtrim{k} vcal{k} 0 {vcal[array_dc.ladder_of(k)]}" for k in range(1, 16)]
     return lines
 
 
@@ -78,9 +94,10 @@ def dc_deck(corner, vcal):
     sizes = array_dc.slice_sizes()
     lines = ["* slice dc thresholds", *header(corner), f'.include "{build}/cmp_slice.spice"',
              f'.include "{spice.KIT_CELLS}"', f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0",
-             f"vtrim vcal 0 {vcal}", f"vsweep sweep 0 {vcm}"]
+             f"vtrim0 vcal0 0 {vcal[0]}", f"vtrim1 vcal1 0 {vcal[1]}", f"vsweep sweep 0 {vcm}"]
     for k in DC_SLICES:
-        lines += [f"voffset{k} in{k} sweep 0", f"xs{k} in{k} vcal clock out{k} amp{k} vdd vss cmp_slice {sizes[k]}"]
+        lines += [f"voffset{k} in{k} sweep 0",
+                  f"xs{k} in{k} vcal{array_dc.ladder_of(k)} clock clock out{k} amp{k} vdd vss cmp_slice {sizes[k]}"]
     lines += [".control", f"dc vsweep {vcm - 0.1:.4f} {vcm + 0.35:.4f} 0.001"]
     for k in DC_SLICES:
         lines += [f"meas dc coarse{k} when v(amp{k})={vdd / 2}", f"let shift{k} = coarse{k} - {vcm}",
@@ -117,16 +134,16 @@ def search_sources(centres, vdd):
         change = sample_edge(j) - 4e-9
         centre += [(change, centre[-1][1]), (change + 100e-12, vcm + level)]
     for b, (target, level) in enumerate(centres.items()):
-        first = sample_edge(b * DECISIONS)
+        first = sample_edge(b * BLOCK)
         centre += [(first - 4e-9, centre[-1][1]), (first - 3.9e-9, level)]
         flag = [(0.0, 0.0)]
         for i in range(DECISIONS):
-            opens = sample_edge(b * DECISIONS + i) + 6e-9
+            opens = sample_edge(b * BLOCK + 1 + i) + 6e-9
             flag += [(opens, 0.0), (opens + 50e-12, 1.0), (opens + 1e-9, 1.0), (opens + 1.05e-9, 0.0)]
             step += [(opens - 0.5e-9, SPAN / 2 ** (i + 1)), (opens + 1.5e-9, SPAN / 2 ** (i + 1))]
         block = [(0.0, 0.0), (first - 4e-9, 0.0), (first - 3.9e-9, 1.0)]
         if b + 1 < len(centres):
-            after = sample_edge((b + 1) * DECISIONS)
+            after = sample_edge((b + 1) * BLOCK)
             block += [(after - 4e-9, 1.0), (after - 3.9e-9, 0.0)]
         node = decision_node(target)
         lines += [f"vwindow{b} window{b} 0 {pwl(flag)}", f"vblock{b} block{b} 0 {pwl(block)}",
@@ -138,11 +155,26 @@ def search_sources(centres, vdd):
     return lines
 
 
-def tran_deck(corner, vcal, centres):
+def msb_trim(vcal, low, targets):
+    """The msb's Vcal: the level under test in its own blocks, else the one that sets its threshold lowest.
+
+    The early latch picks the fold, so the warm-up and the fine slices' blocks need
+    the msb well below their levels, as the trimmed msb is in calibration.
+    """
+    points = [(0.0, low)]
+    for b, target in enumerate(targets):
+        level = vcal[1] if target in ("msb", "early") else low
+        change = sample_edge(b * BLOCK) - 4e-9
+        points += [(change, points[-1][1]), (change + 100e-12, level)]
+    return pwl(points)
+
+
+def tran_deck(corner, vcal, low, centres):
     vdd = CORNERS[corner]["vdd"]
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
-    lines = ["* clocked decisions"] + circuit(corner, vcal, clock) + search_sources(centres, vdd)
-    count = len(centres) * DECISIONS
+    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal, low, centres), clock)
+    lines += search_sources(centres, vdd)
+    count = len(centres) * BLOCK
     first = -len(GAIN_LEVELS[1:])
     saved = ["fine_s", "phi_f", "xarray.bus", "xarray.a1", "xarray.msb_early", "dec0", "dec1", "dec8", "dec15"]
     lines.append(".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(f"v(state{b})" for b in range(len(centres))))
@@ -191,14 +223,19 @@ def decision_node(target):
 def main():
     parser = argparse.ArgumentParser(description="clocked decision against dc threshold of the array's slices")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--vcal", type=float, default=0.8)
+    parser.add_argument("--vcal", type=float, help="Vcal of every slice; mid code of its coarse ladder if absent")
     arguments = parser.parse_args()
-    corner, vcal = arguments.corner, arguments.vcal
+    corner = arguments.corner
     vdd = CORNERS[corner]["vdd"]
     vcm = vdd / 2
     folder = spice.ROOT / "build/decision" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "trim_levels").mkdir(exist_ok=True)
+    (folder / "trim_levels/.spiceinit").write_text(SPICEINIT)
+    levels = trim_levels(corner, folder)
+    vcal = [arguments.vcal] * 2 if arguments.vcal is not None else [float(levels[0, 16]), float(levels[1, 16])]
+    low = float(levels[1].max())
 
     log = spice.run(dc_deck(corner, vcal), folder, "dc", minutes=10)
     dc = {int(k): float(v) for k, v in re.findall(r"(?m)^dc (\d+) (\S+)$", log)}
@@ -208,22 +245,22 @@ def main():
     # the msb and the early latch see Cs1 alone, the fine slices the bus
     centres = {t: gate_dc[t] if t in ("msb", "early") else vcm + (gate_dc[t] - vcm) / GAIN_GUESS for t in SLICES}
 
-    log = spice.run(tran_deck(corner, vcal, centres), folder, "search", minutes=30)
+    log = spice.run(tran_deck(corner, vcal, low, centres), folder, "search", minutes=30)
     cpu = float(re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log).group(1))
     state = {int(b): float(v) for b, v in re.findall(r"(?m)^state (\d+) (\S+)$", log)}
     warm = len(GAIN_LEVELS) - 1
-    found = samples(log, -warm, len(SLICES) * DECISIONS)
+    found = samples(log, -warm, len(SLICES) * BLOCK)
     gains = (found["bus"][:warm] - found["rest"][:warm]) / (found["held"][:warm] - vcm)
     gain = float(np.mean(gains))
     found = {name: values[warm:] for name, values in found.items()}
 
-    print(f"corner {corner}, vdd {vdd} V, vcal {vcal} V, charge-sharing gain {gain:.4f} ({gains[0]:.4f}, {gains[1]:.4f})")
+    print(f"corner {corner}, vdd {vdd} V, vcal {vcal[0]:.4f} and {vcal[1]:.4f} V, msb vcal outside its blocks {low:.4f} V, charge-sharing gain {gain:.4f} ({gains[0]:.4f}, {gains[1]:.4f})")
     print("levels in mV from vcm; offset, overdrive at the latch and charge shift in mV at the gate; sampling pedestal in mV on Cs1")
     print(f"{'slice':>6} {'dc':>9} {'flip':>9} {'offset':>8} {'resolve':>8} {'charge':>8} {'pedestal':>9}")
     figures = {}
     for b, t in enumerate(SLICES):
-        last = (b + 1) * DECISIONS - 1
-        part = slice(b * DECISIONS, last + 1)
+        last = (b + 1) * BLOCK - 1
+        part = slice(b * BLOCK + 1, last + 1)
         flip = centres[t] + state[b]
         g = 1.0 if t in ("msb", "early") else gain
         offset = offset_at_gate(flip, gate_dc[t], vcm, g)

@@ -28,7 +28,7 @@ def wake_deck(run):
     for k, (code, params) in enumerate(zip(FIXED_CODES, array_dc.slice_sizes())):
         bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(5))
         lines.append(f"xtrim{k} {low_taps if array_dc.ladder_of(k) else taps} {bits} vcal{k} vdd vss trim_mux")
-        lines.append(f"xslice{k} vcm vcal{k} vss out{k} amp{k} vdd vss cmp_slice {params}")
+        lines.append(f"xslice{k} vcm vcal{k} vss vss out{k} amp{k} vdd vss cmp_slice {params}")
     lines.append(".save " + " ".join([f"v(vcal{k})" for k in range(16)] + [f"v({tap})" for tap in (taps + " " + low_taps).split()]))
     lines += [".control", "tran 0.1n 400n"]
     for k in range(16):
