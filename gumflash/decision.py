@@ -163,7 +163,7 @@ def msb_trim(vcal, low, targets):
     """
     points = [(0.0, low)]
     for b, target in enumerate(targets):
-        level = vcal[1] if target in ("msb", "early") else low
+        level = vcal if target in ("msb", "early") else low
         change = sample_edge(b * BLOCK) - 4e-9
         points += [(change, points[-1][1]), (change + 100e-12, level)]
     return pwl(points)
@@ -172,7 +172,7 @@ def msb_trim(vcal, low, targets):
 def tran_deck(corner, vcal, low, centres):
     vdd = CORNERS[corner]["vdd"]
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
-    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal, low, centres), clock)
+    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal[1], low, centres), clock)
     lines += search_sources(centres, vdd)
     count = len(centres) * BLOCK
     first = -len(GAIN_LEVELS[1:])
