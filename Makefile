@@ -5,7 +5,8 @@ CORNER ?= tt
 include xschem/Makefile.netlist
 include rtl/Makefile.cosim
 
-.PHONY: all system trim drift decision test pytest signoff
+.PHONY: all system trim drift decision crossings crossing-ff-1v71 crossing-ss-1v89 crossing-tt-cold crossing-tt-hot \
+  trim-samples test pytest signoff
 all: build/python.stamp netlists cosim
 
 build/python.stamp: requirements.txt
@@ -20,6 +21,22 @@ trim: all
 
 drift: all
 	signoff sim signoff/gumflash.toml drift --corner tt
+
+# the trim bench where the specification's ranges cross the locked corners,
+# outside CI: make -j4 crossings
+crossings: crossing-ff-1v71 crossing-ss-1v89 crossing-tt-cold crossing-tt-hot
+crossing-ff-1v71: all
+	signoff sim signoff/gumflash.toml trim --corner ff --at vdd=1.71 --out build/crossings/ff_1v71
+crossing-ss-1v89: all
+	signoff sim signoff/gumflash.toml trim --corner ss --at vdd=1.89 --out build/crossings/ss_1v89
+crossing-tt-cold: all
+	signoff sim signoff/gumflash.toml trim --corner tt --at temp=-40 --out build/crossings/tt_cold
+crossing-tt-hot: all
+	signoff sim signoff/gumflash.toml trim --corner tt --at temp=85 --out build/crossings/tt_hot
+
+# trim bench over ten mismatch samples at ss, outside signoff and CI
+trim-samples: all
+	python3 -m gumflash.trim_samples --corner ss --samples 10
 
 # clocked decision against dc threshold, outside signoff
 decision: netlists

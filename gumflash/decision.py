@@ -1,18 +1,10 @@
 import argparse
-import os
 import re
-from pathlib import Path
 
 import numpy as np
 
 from . import array_dc, spice
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-CORNERS = {
-    "tt": {"process": "tt", "rescap": "nom", "vdd": 1.80, "temp": 27},
-    "ss": {"process": "ss", "rescap": "high", "vdd": 1.71, "temp": -40},
-    "ff": {"process": "ff", "rescap": "low", "vdd": 1.89, "temp": 85},
-}
 PERIOD = 10e-9
 FIRST_SAMPLE = 10.05e-9
 # warm-up levels above vcm, the last two for the charge-sharing gain as the system bench takes it
@@ -27,47 +19,27 @@ DECISIONS = 12
 # previous block's level would otherwise decide the first step
 BLOCK = DECISIONS + 1
 GAIN_GUESS = 0.89
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
-
-
-def header(corner):
-    """Models, supply and temperature of one corner, as signoff's header writes them."""
-    settings = CORNERS[corner]
-    rescap = {"nom": "typical", "high": "high", "low": "low"}[settings["rescap"]]
-    lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {KIT}/continuous/parameters_fet_{settings['process']}.spice",
-             f".include {KIT}/continuous/parameters_res_{settings['rescap']}.spice",
-             f".include {KIT}/continuous/parameters_cap_{settings['rescap']}.spice"]
-    lines += [f".include {KIT}/continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/{settings['process']}.spice",
-              f".include {KIT}/corners/{settings['process']}/specialized_cells.spice",
-              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice",
-              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-              ".option seed=1", f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
-    return lines
 
 
 def trim_levels(corner, folder):
     """Vcal at every code from an operating point of the coarse ladder loaded by the trim muxes."""
     header_path = folder / "header.spice"
-    header_path.write_text("\n".join(header(corner)) + "\n")
+    header_path.write_text("\n".join(spice.header(corner)) + "\n")
     build = spice.ROOT / "build/xschem"
     netlist_path = folder / "cells.spice"
     netlist_path.write_text("".join(f'.include "{build}/{cell}.spice"\n'
                                     for cell in ("cmp_slice", "clock_gen", "coarse_ladder", "coarse_ladder_low", "trim_mux",
                                                  "fine_ladder", "fine_mux")))
-    run = {"vdd": CORNERS[corner]["vdd"], "header": header_path, "netlist": netlist_path, "folder": folder}
+    run = {"vdd": spice.CORNERS[corner]["vdd"], "header": header_path, "netlist": netlist_path, "folder": folder}
     return array_dc.trim_levels(run)
 
 
 def circuit(corner, vcal, msb_vcal, clock):
     """Clock generator and comparator array in calibration mode, each Vcal held at its ladder's level, vcal[ladder]."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     build = spice.ROOT / "build/xschem"
-    lines = [".option klu", *header(corner), f'.include "{build}/cmp_slice.spice"',
+    lines = [".option klu", *spice.header(corner), f'.include "{build}/cmp_slice.spice"',
              f'.include "{build}/clock_gen.spice"', f'.include "{spice.KIT_CELLS}"',
              f'.include "{spice.ROOT}/spice/cmp_array.spice"']
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
@@ -88,11 +60,11 @@ def circuit(corner, vcal, msb_vcal, clock):
 
 def dc_deck(corner, vcal):
     """DC thresholds of lone slices sized as in the array; nominal devices make them the array's own."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     build = spice.ROOT / "build/xschem"
     sizes = array_dc.slice_sizes()
-    lines = ["* slice dc thresholds", *header(corner), f'.include "{build}/cmp_slice.spice"',
+    lines = ["* slice dc thresholds", *spice.header(corner), f'.include "{build}/cmp_slice.spice"',
              f'.include "{spice.KIT_CELLS}"', f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0",
              f"vtrim0 vcal0 0 {vcal[0]}", f"vtrim1 vcal1 0 {vcal[1]}", f"vsweep sweep 0 {vcm}"]
     for k in DC_SLICES:
@@ -170,7 +142,7 @@ def msb_trim(vcal, low, targets):
 
 
 def tran_deck(corner, vcal, low, centres):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = spice.CORNERS[corner]["vdd"]
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
     lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal[1], low, centres), clock)
     lines += search_sources(centres, vdd)
@@ -222,17 +194,17 @@ def decision_node(target):
 
 def main():
     parser = argparse.ArgumentParser(description="clocked decision against dc threshold of the array's slices")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--vcal", type=float, help="Vcal of every slice; mid code of its coarse ladder if absent")
     arguments = parser.parse_args()
     corner = arguments.corner
-    vdd = CORNERS[corner]["vdd"]
+    vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     folder = spice.ROOT / "build/decision" / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "trim_levels").mkdir(exist_ok=True)
-    (folder / "trim_levels/.spiceinit").write_text(SPICEINIT)
+    (folder / "trim_levels/.spiceinit").write_text(spice.SPICEINIT)
     levels = trim_levels(corner, folder)
     vcal = [arguments.vcal] * 2 if arguments.vcal is not None else [float(levels[0, 16]), float(levels[1, 16])]
     low = float(levels[1].max())

@@ -6,8 +6,34 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+CORNERS = {
+    "tt": {"process": "tt", "rescap": "nom", "vdd": 1.80, "temp": 27},
+    "ss": {"process": "ss", "rescap": "high", "vdd": 1.71, "temp": -40},
+    "ff": {"process": "ff", "rescap": "low", "vdd": 1.89, "temp": 85},
+}
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|Message: .*(failed|cannot)", re.I | re.M)
+
+
+def header(corner, seed=None):
+    """Models, supply and temperature of one corner as signoff's header writes them, with mismatch for a seed."""
+    settings = CORNERS[corner]
+    rescap = {"nom": "typical", "high": "high", "low": "low"}[settings["rescap"]]
+    lines = [f"* {corner}", f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {KIT}/continuous/parameters_fet_{settings['process']}.spice",
+             f".include {KIT}/continuous/parameters_res_{settings['rescap']}.spice",
+             f".include {KIT}/continuous/parameters_cap_{settings['rescap']}.spice"]
+    lines += [f".include {KIT}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {KIT}/corners/{settings['process']}.spice",
+              f".include {KIT}/corners/{settings['process']}/specialized_cells.spice",
+              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              f".option seed={seed or 1}", f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    return lines
 
 
 class SimulationError(RuntimeError):
