@@ -6,25 +6,28 @@ TAPS = 32
 REFERENCE_UNITS = 40
 REPLICAS = 12
 
-# relative resistance of each step from t0 up, from the replica's threshold
-# against Vcal at tt, ss and ff, averaged after pinning both ends
-STEP_WEIGHTS = [1.092, 1.091, 1.073, 1.071, 1.071, 1.068, 1.059, 1.05, 1.043, 1.043, 1.037,
-                1.023, 1.021, 1.01, 1.008, 1.006, 0.984, 0.984, 0.981, 0.968, 0.968, 0.959,
-                0.945, 0.948, 0.948, 0.932, 0.927, 0.927, 0.923, 0.919, 0.919]
+# relative resistance of each step from t0 up, from each ladder's measured trim
+# steps at tt, ss and ff, averaged within each half of the window
+HIGH_WEIGHTS = [1.095, 1.084, 1.088, 1.073, 1.073, 1.065, 1.06, 1.054, 1.048, 1.039, 1.031, 1.031, 1.012, 1.017,
+                0.999, 0.999, 0.99, 0.983, 0.978, 0.972, 0.962, 0.963, 0.949, 0.946, 0.94, 0.936, 0.93, 0.929,
+                0.92, 0.92, 0.915]
+LOW_WEIGHTS = [1.112, 1.108, 1.096, 1.082, 1.086, 1.061, 1.066, 1.05, 1.049, 1.031, 1.032, 1.017, 1.006, 1.001,
+               0.995, 0.982, 0.947, 0.935, 0.94, 0.929, 0.931, 0.926, 0.926, 0.927, 0.93, 0.942, 0.945, 0.961,
+               0.978, 1.0, 1.036]
 # res_high_po_5p73 is about 56.6 ohm per um plus 1.28 um worth of ends at every corner
 STEP_OHMS = 194.0
 OHMS_PER_UM = 56.6
 END_UM = 1.284
 
 # Each ladder pins its replica's threshold at codes 0, 16 and 31 to levels in
-# 6.25 mV units above vcm (d) or below it (r). The low ladder serves the msb and
+# 6.25 mV units above vcm (d) or below it (r), 16 and 15 codes apart. The low ladder serves the msb and
 # comparators 1 to 3, whose thresholds near vcm drift away from slice 8's over
 # the corners.
 LADDERS = {
-    "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0,
+    "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0, "weights": HIGH_WEIGHTS,
                       "pins": (("b", "t0", "d34"), ("m", "t16", "d17"), ("t", "t31", "d1"))},
-    "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 13,
-                          "pins": (("b", "t0", "d21"), ("m", "t16", "d4"), ("t", "t31", "r13"))},
+    "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 12, "weights": LOW_WEIGHTS,
+                          "pins": (("b", "t0", "d21"), ("m", "t16", "d4"), ("t", "t31", "r12"))},
 }
 
 MOS_AREAS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,7 +149,7 @@ def schematic(ladder):
     # ways, with a current above the ladder's at every corner.
     sheet.resistor(3300, -1000, "RSINK0", "res_high_po_0p35", 16, "t0", "vss", "17 kohm sinks, about 30 uA")
     sheet.resistor(3300, -800, "RSINK16", "res_high_po_0p35", 16, "t16", "vss")
-    for step, weight in enumerate(STEP_WEIGHTS):
+    for step, weight in enumerate(ladder["weights"]):
         length = round(STEP_OHMS * weight / OHMS_PER_UM - END_UM, 3)
         sheet.resistor(3600, -1000 + 70 * step, f"RL{step}", "res_high_po_5p73", length, f"t{step + 1}", f"t{step}",
                        "graded steps, about 6 kohm in all" if step == 0 else None)
