@@ -113,3 +113,60 @@ The DC thresholds at the sequencer's codes lie 0.2 to 1.0 LSB below their target
 The search trims the decision latched at the end of the evaluation half cycle, and a slice whose input is a few mV above its DC threshold does not resolve in that time.
 Charge injected on the bus when the fold switch closes shifts the clocked decision as well, and the two have not yet been told apart.
 The spread of this offset between slices, with the 0.67 LSB trim step, gives one missing code at tt.
+
+A replica header moved the trim window
+--------------------------------------
+
+The first replica loops had their sources behind a 8 µm header that also fed the followers, and it dropped 37 mV at tt.
+Every replica's threshold fell with its supply, so each loop lowered its tap and every slice sat about 43 mV above its design point.
+The followers now have a header of their own, and the replicas' header is 40 µm wide and drops under 5 mV.
+
+The replica loops woke in 200 ns at ss cold
+-------------------------------------------
+
+With each loop's output parked at vss in power-down, the replica's PMOS had to charge the 0.1 pF compensation and the follower's gate from zero, which at ss cold took about 150 ns.
+Parking the output at vdd made the taps overshoot, and they then fell only through the sink resistor.
+The output is now parked at vref, close to its operating level at every corner, and each loop has twelve replica copies, which settle the taps within 1 mV in about 30 ns at tt from the power-down operating point.
+
+The loops crossed over at 300 MHz
+---------------------------------
+
+With 0.1 pF on each loop's output the crossover was 240 to 300 MHz and the phase margin 29 to 40 degrees at tt, because the tap's own pole behind the follower sits near 150 MHz.
+The compensation is now 0.4 pF, for 40 to 100 MHz and at least 62 degrees at tt.
+
+The wake bench started from a state no circuit reaches
+------------------------------------------------------
+
+The first wake bench set every tap to zero and started the transient with uic, so every other node also started at zero and the supplies' first step kicked the taps to 0.9 V.
+It now starts from the power-down operating point, in which the taps are at vss, as after a long sleep.
+
+The lowest comparators drifted away from slice 8 over the corners
+-----------------------------------------------------------------
+
+With one ladder pinned by a replica of slice 8, the msb and comparators 1 to 3 sat 54 to 89 mV above their targets at ss and up to 39 mV below them at ff, and their steps reached 9.2 mV at ss.
+Their thresholds lie near vcm, where the first stage's balance moves differently with the corners than at vcm + 110 mV.
+They now trim on a second ladder pinned by a replica of slice 2, with references that run below vcm on a return string.
+
+Two pins left a curvature that changes sign over the corners
+-----------------------------------------------------------
+
+With the ladder pinned only at its ends, the steps rose with the code at ss cold, where the trim device runs near weak inversion, and fell with it at ff, where it runs in strong inversion, so no grading suited both.
+A third replica loop now pins the middle code as well, which leaves each half with about a quarter of the curvature.
+
+The low ladder's halves were unequal
+------------------------------------
+
+The low ladder's last pin was 17 units below its middle while the high ladder's was 16, so its upper half was 6% steeper and its steps reached 8.3 mV at ff.
+The pin now sits 16 units below, 15 codes from the middle.
+
+The sink resistors were under 5 kohm
+------------------------------------
+
+The sinks were drawn as 20 µm of res_high_po_1p41, taken for 12 kΩ, but that poly is about 230 Ω per µm, so each follower sourced about 100 µA and both ladders drew 0.57 mA at tt.
+They are now 16 µm of res_high_po_0p35, about 17 kΩ.
+
+The msb's wider devices fell in other model bins
+------------------------------------------------
+
+The msb was drawn as single fingers four times a fine slice's width, and the kit's narrow-width bins gave it another threshold and trim curve, 36 mV off at tt and 104 mV at ff.
+It is now four fingers of a fine slice's devices.
