@@ -3,6 +3,8 @@ import numpy as np
 from . import array_dc, spice
 
 GATE_LSB = 0.015625
+# charge-sharing gain from Cs1 to the bus, as the system bench measures it at tt
+FOLD_GAIN = 0.91
 
 
 def main():
@@ -18,6 +20,7 @@ def main():
         print(f"slice{k}_reach_up_mv = {reach_up[k] * 1e3:.2f}")
         print(f"slice{k}_reach_down_mv = {reach_down[k] * 1e3:.2f}")
     print(f"step_lsb = {steps.max() / GATE_LSB:.4f}")
+    print(f"step_input_lsb = {steps[:, 1:].max() / GATE_LSB / FOLD_GAIN:.4f}")
     print(f"range_mv = {min(reach_up.min(), reach_down.min()) * 1e3:.2f}")
     np.savetxt(run["folder"] / "trim_levels.txt", levels, fmt="%.6f")
 

@@ -121,6 +121,31 @@ def test_linearity_one_threshold_moved():
     assert result.offset_lsb == pytest.approx(0) and result.gain_error == pytest.approx(0)
 
 
+def test_linearity_comparator_14_one_step_high():
+    # endpoints stay on comparator 15, so comparator 14's residual is its INL at codes 30 and 2
+    step = 0.45
+    theta = IDEAL.copy()
+    theta[13] += step * LSB / 2
+    result = endpoint_linearity(transitions(0, theta)[0])
+    assert result.inl[29] == pytest.approx(step) and result.inl[1] == pytest.approx(-step)
+    assert result.dnl[28] == pytest.approx(step) and result.dnl[29] == pytest.approx(-step)
+    assert result.inl_max_abs == pytest.approx(step) and result.dnl_max_abs == pytest.approx(step)
+    assert result.gain_error == pytest.approx(0)
+
+
+def test_linearity_comparator_15_one_step_high():
+    # the endpoint fit takes comparator 15's residual as gain: the new step is 1 + 0.45/15 LSB,
+    # and comparator 14 reads -(14/15) 0.45 / 1.03 = -0.40777 LSB although its own residual is zero
+    step = 0.45
+    theta = IDEAL.copy()
+    theta[14] += step * LSB / 2
+    result = endpoint_linearity(transitions(0, theta)[0])
+    assert result.gain_error == pytest.approx(step / 15)
+    assert result.inl[29] == pytest.approx(-0.40777, abs=1e-5)
+    assert result.inl[1] == pytest.approx(0.40777, abs=1e-5)
+    assert result.inl[15] == pytest.approx(0, abs=1e-12)
+
+
 def test_linearity_offset_and_gain():
     result = endpoint_linearity(1.1 * ideal_levels() + 0.5 * LSB)
     assert result.offset_lsb == pytest.approx(-1.0)
