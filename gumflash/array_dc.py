@@ -6,8 +6,8 @@ from . import spice
 
 SLICES = 16
 CODES = 32
-COARSE = (-0.25, 0.65, 0.002)
-FINE = (-0.02, 0.02, 0.0005)
+# the servo's gain holds each amp output within 0.1 mV of vdd/2
+SERVO_GAIN = 2000
 
 
 def slice_sizes():
@@ -51,42 +51,27 @@ def trim_levels(run, temp=None):
 
 
 def deck(run, vcal_sets, temp=None):
-    """Each slice on its own input behind an offset source, so that one fine sweep serves all sixteen.
+    """Each slice's input held by a servo at the level where its amp output crosses vdd/2.
 
-    A coarse sweep finds every threshold to a few mV; each later sweep is centred on
-    the thresholds of the set before it.
+    An operating point then gives every slice's threshold at once, for each set of
+    Vcal in turn. A dc sweep needed hundreds of iterations a point at ss cold,
+    where the slices' gain is highest.
     """
     vdd = run["vdd"]
-    vcm = vdd / 2
-    half = vdd / 2
     lines = ["* slice dc thresholds"] + spice.preamble(run, temp)
-    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0", f"vsweep sweep 0 {vcm}"]
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vclock clock 0 0"]
     for k, params in enumerate(slice_sizes()):
         lines.append(f"vtrim{k} vcal{k} 0 {vcal_sets[0][k]:.6f}")
-        lines.append(f"voffset{k} in{k} sweep 0")
+        # the amp output follows the input, so the servo's high gain closes a negative loop
+        lines.append(f"bservo{k} in{k} 0 v = {vdd / 2} + {SERVO_GAIN}*({vdd / 2} - v(amp{k}))")
         lines.append(f"xs{k} in{k} vcal{k} clock clock out{k} amp{k} vdd vss cmp_slice {params}")
     lines.append(".control")
-
-    def sweep(span, name, echo=None):
-        lines.append(f"dc vsweep {vcm + span[0]:.4f} {vcm + span[1]:.4f} {span[2]}")
-        for k in range(SLICES):
-            lines.append(f"meas dc {name}{k} when v(amp{k})={half}")
-            lines.append(f"let level = {name}{k} + $offset{k}")
-            if echo is not None:
-                lines.append(f"echo \"level {echo} {k} $&level\"")
-            lines.append(f"let shift = level - {vcm}")
-            lines.append(f"set offset{k} = \"$&shift\"")
-
-    for k in range(SLICES):
-        lines.append(f"set offset{k} = 0")
     for index, vcals in enumerate(vcal_sets):
         for k, vcal in enumerate(vcals):
             lines.append(f"alter vtrim{k} dc={vcal:.6f}")
-        if index == 0:
-            sweep(COARSE, "coarse")
-        for k in range(SLICES):
-            lines.append(f"alter voffset{k} dc=$offset{k}")
-        sweep(FINE, "fine", index)
+        lines.append("op")
+        lines += [f"echo \"level {index} {k} $&v(in{k})\"" for k in range(SLICES)]
+        lines += [f"echo \"amp {index} {k} $&v(amp{k})\"" for k in range(SLICES)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -97,4 +82,7 @@ def thresholds(run, code_sets, name, temp=None):
     vcal_sets = [[vcal[ladder_of(k), code] for k, code in enumerate(codes)] for codes in code_sets]
     folder = run["folder"] / name
     log = spice.run(deck(run, vcal_sets, temp), folder, name)
+    amp = spice.echoed(log, "amp", (len(code_sets), SLICES), name)
+    if np.abs(amp - run["vdd"] / 2).max() > 1e-3:
+        raise spice.SimulationError(f"{name}: a servo did not hold its slice at the threshold")
     return spice.echoed(log, "level", (len(code_sets), SLICES), name), np.array(vcal_sets)
