@@ -170,3 +170,10 @@ The msb's wider devices fell in other model bins
 
 The msb was drawn as single fingers four times a fine slice's width, and the kit's narrow-width bins gave it another threshold and trim curve, 36 mV off at tt and 104 mV at ff.
 It is now four fingers of a fine slice's devices.
+
+The planted trim fault stopped working
+--------------------------------------
+
+The first planted trim fault swapped the labels of the trim mux's s3 and s4 input pins.
+xschem writes a leaf's port list from its symbol and names the nets after the labels, so the swap renamed both ends alike and the netlist did not change; the trim bench gave the same 0.463 LSB with and without it.
+The fault now wires the first-level switches of taps 3 and 4 to each other's tap, which the trim bench catches at tt with a largest step of 0.897 LSB.
