@@ -27,7 +27,8 @@ pytest: all
 signoff: all
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  mkdir -p build/signoff; \
+	  /usr/bin/time -f "%U %S" -o build/signoff/$$(basename $$config .toml).cpu signoff run $$config || exit 1; \
 	done
 
 test: pytest signoff
