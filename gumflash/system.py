@@ -16,9 +16,10 @@ SINE_PHASE = 0.3
 POWERDOWN = 1632e-9
 WAKE = 1782e-9
 RAMP_FIRST = 189
-RAMP_SAMPLES = 64
-RAMP_SPAN = 0.51
-STOP = 2540e-9
+RAMP_SAMPLES = 32
+RAMP_SPAN = 0.5
+SAMPLING_DELAY = 0.6e-9  # phi_si falls this long after the clock's falling edge
+STOP = (RAMP_FIRST + RAMP_SAMPLES + 1) * PERIOD
 SIGNALS = ["code0", "code1", "code2", "code3", "code4", "valid", "xdut.phi_si", "vcm",
            "xdut.xarray.bus", "xdut.xarray.a1"] + [f"xdut.vcal{k}" for k in range(16)]
 
@@ -31,8 +32,14 @@ def sine_vd(t):
     return SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES / SINE_SAMPLES / PERIOD * t + SINE_PHASE)
 
 
+def ramp_window():
+    """One sample a code over the full scale, each near its code's centre."""
+    start = edge(RAMP_FIRST) + SAMPLING_DELAY - PERIOD / 2
+    return start, start + RAMP_SAMPLES * PERIOD
+
+
 def ramp_vd(t):
-    start, stop = edge(RAMP_FIRST) - PERIOD, edge(RAMP_FIRST + RAMP_SAMPLES)
+    start, stop = ramp_window()
     return -RAMP_SPAN + 2 * RAMP_SPAN * np.clip((t - start) / (stop - start), 0, 1)
 
 
@@ -45,7 +52,7 @@ def input_vd(t):
 def input_expression(sign, vcm):
     """The input as a smooth source expression; a dense PWL would put a breakpoint every few hundred ps."""
     sine_end = edge(SINE_FIRST + SINE_SAMPLES) + 2e-9
-    start, stop = edge(RAMP_FIRST) - PERIOD, edge(RAMP_FIRST + RAMP_SAMPLES)
+    start, stop = ramp_window()
     omega = 2 * np.pi * SINE_CYCLES / SINE_SAMPLES / PERIOD
     sine = f"{SINE_AMPLITUDE}*sin({omega:.6e}*time+{SINE_PHASE})"
     ramp = f"({-RAMP_SPAN}+{2 * RAMP_SPAN}*min(max((time-{start:.4e})/{stop - start:.4e},0),1))"
@@ -57,7 +64,7 @@ def deck(run):
     vdd = run["vdd"]
     vcm = vdd / 2
     clock = f"pulse(0 {vdd} {RESET_RISE:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.3e})"
-    lines = ["* whole converter"] + spice.preamble(run)
+    lines = ["* whole converter"] + spice.preamble(run) + [".option bypass=1"]
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
               f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
               f"vref_source vref_s 0 {vcm + 0.25}", "rvref vref_s vref 50",
@@ -73,6 +80,9 @@ def deck(run):
     trims = [f"xdut.trim{k}_{bit}" for k in range(16) for bit in range(5)]
     lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS + trims) + " i(vsupply)")
     lines.append(".control")
+    # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which more than
+    # doubles the time points; xtrtol keeps the truncation tolerance of the block benches.
+    lines.append("set xtrtol=7")
     lines.append(f"tran 0.2n {STOP:.4e} 0 1n")
     pd_from, pd_to = WAKE - 100e-9, WAKE - 1e-9
     on_from, on_to = edge(SINE_FIRST), edge(SINE_FIRST + SINE_SAMPLES)
@@ -88,8 +98,7 @@ def deck(run):
     return "\n".join(lines) + "\n"
 
 
-BUS_SWEEP = (-0.15, 0.45, 0.0005)
-MSB_SWEEP = (-0.2, 0.2, 0.0005)
+SWEEP = (-0.2, 0.45, 0.0005)
 
 
 def threshold_deck(run, code_sets):
@@ -111,26 +120,27 @@ def threshold_deck(run, code_sets):
               "* sequencer outputs held: coarse ladder on, fine ladder off",
               "vhold_ladder xdut.ladder_onb 0 0", "vhold_cal xdut.cal 0 0"]
     lines += [f"vhold_trim{k}_{bit} xdut.trim{k}_{bit} 0 0" for k in range(16) for bit in range(5)]
-    lines += [f"vforce_bus xdut.xarray.bus 0 {vcm}", f"vforce_msb xdut.xarray.a1 0 {vcm}"]
+    # the msb's capacitor node follows the bus, so that one sweep, with one operating point, serves all sixteen
+    lines += [f"vforce_bus xdut.xarray.bus 0 {vcm}", "eforce_msb xdut.xarray.a1 0 xdut.xarray.bus 0 1"]
     lines.append(".control")
     for index, codes in enumerate(code_sets):
         for k, code in enumerate(codes):
             for bit in range(5):
                 lines.append(f"alter vhold_trim{k}_{bit} dc={vdd if (code >> bit) & 1 else 0}")
-        lines.append("op")
-        lines += [f'echo "vcal {index} {k} $&v(xdut.vcal{k})"' for k in range(16)]
-        for source, span, slices in (("vforce_bus", BUS_SWEEP, range(1, 16)), ("vforce_msb", MSB_SWEEP, [0])):
-            lines.append(f"dc {source} {vcm + span[0]:.4f} {vcm + span[1]:.4f} {span[2]}")
-            for k in slices:
-                lines.append(f"meas dc level{k} when v(xdut.xarray.amp{k})={vdd / 2}")
-                lines.append(f'echo "level {index} {k} $&level{k}"')
+        lines.append(f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}")
+        # vcal draws no dc current from the sweep, so its first point stands for an operating point
+        for k in range(16):
+            lines += [f"let vcal = v(xdut.vcal{k})[0]", f'echo "vcal {index} {k} $&vcal"']
+        for k in range(16):
+            lines.append(f"meas dc level{k} when v(xdut.xarray.amp{k})={vdd / 2}")
+            lines.append(f'echo "level {index} {k} $&level{k}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def thresholds(run, folder, code_sets):
     """Gate-level thresholds (volts) and Vcal of every slice, one row a code set."""
-    log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=60)
+    log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=20)
     shape = (len(code_sets), 16)
     return spice.echoed(log, "level", shape, "thresholds"), spice.echoed(log, "vcal", shape, "thresholds")
 
@@ -141,6 +151,11 @@ def measured(log, name):
         if len(words) >= 3 and words[0] == name and words[1] == "=":
             return float(words[2])
     raise spice.SimulationError(f"the transient printed no {name}")
+
+
+def simulator_cpu_s():
+    spent = os.times()
+    return spent.children_user + spent.children_system
 
 
 def at(times, values, moment):
@@ -155,10 +170,9 @@ def main():
     library = folder / "sequencer.so"
     library.unlink(missing_ok=True)
     library.symlink_to(spice.ROOT / "build/cosim/sequencer.so")
-    started = os.times()
-    log = spice.run(deck(run), folder, "system", minutes=105)
-    spent = os.times()
-    print(f"transient_cpu_s = {spent.children_user + spent.children_system - started.children_user - started.children_system:.1f}")
+    started = simulator_cpu_s()
+    log = spice.run(deck(run), folder, "system", minutes=50)
+    print(f"transient_cpu_s = {simulator_cpu_s() - started:.1f}")
     times, columns = spice.table(folder / "signals.txt", SIGNALS)
     half = vdd / 2
 
@@ -217,7 +231,9 @@ def main():
     print("trim codes: " + " ".join(str(c) for c in trims))
     below = [max(c - 1, 0) for c in trims]
     above = [min(c + 1, 31) for c in trims]
+    started = simulator_cpu_s()
     levels, vcals = thresholds(run, folder, [trims, [16] * 16, below, above])
+    print(f"dc_cpu_s = {simulator_cpu_s() - started:.1f}")
     for label, row in (("after", levels[0]), ("before", levels[1])):
         mu = row[0] - vcm
         theta = (row[1:] - vcm) / gain
@@ -242,6 +258,9 @@ def main():
              for k in range(16)]
     referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
     print(f"wake_error_lsb = {max(referred):.4f}")
+
+    own = os.times()
+    print(f"system_cpu_s = {simulator_cpu_s() + own.user + own.system:.1f}")
 
 
 if __name__ == "__main__":
