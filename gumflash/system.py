@@ -64,7 +64,7 @@ def deck(run):
     vdd = run["vdd"]
     vcm = vdd / 2
     clock = f"pulse(0 {vdd} {RESET_RISE:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.3e})"
-    lines = ["* whole converter"] + spice.preamble(run) + [".option bypass=1"]
+    lines = ["* whole converter"] + spice.preamble(run)
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
               f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
               f"vref_source vref_s 0 {vcm + 0.25}", "rvref vref_s vref 50",
