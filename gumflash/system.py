@@ -8,20 +8,27 @@ from . import measure, spice
 PERIOD = 10e-9
 RESET_RISE = 5e-9
 ENABLE_RISE = 22e-9
-SINE_FIRST = 130
+SINE_FIRST = 116
 SINE_SAMPLES = 32
 SINE_CYCLES = 15
 SINE_AMPLITUDE = 0.485
 SINE_PHASE = 0.3
-POWERDOWN = 1632e-9
-WAKE = 1782e-9
-RAMP_FIRST = 189
+POWERDOWN = 1492e-9
+WAKE = 1642e-9
+RAMP_FIRST = 175
 RAMP_SAMPLES = 32
 RAMP_SPAN = 0.5
 SAMPLING_DELAY = 0.6e-9  # phi_si falls this long after the clock's falling edge
 STOP = (RAMP_FIRST + RAMP_SAMPLES + 1) * PERIOD
-SIGNALS = ["code0", "code1", "code2", "code3", "code4", "valid", "xdut.phi_si", "vcm",
-           "xdut.xarray.bus", "xdut.xarray.a1"] + [f"xdut.vcal{k}" for k in range(16)]
+# each sampling switch: its input, its capacitor node and its bootstrapped gate
+SWITCHES = {"inp": ("vinp", "xdut.xarray.a1"), "ref": ("xdut.fine", "xdut.xarray.a1"),
+            "inn": ("vinn", "xdut.xarray.a2"), "vcm": ("vcm", "xdut.xarray.a2")}
+SIGNALS = (["code0", "code1", "code2", "code3", "code4", "valid", "xdut.phi_si", "vcm",
+            "xdut.xarray.bus", "xdut.xarray.a1", "xdut.xarray.a2", "vinp", "vinn", "vinp_s", "vinn_s", "xdut.fine"]
+           + [f"xdut.vcal{k}" for k in range(16)] + [f"xdut.xarray.xsample_{name}.boost" for name in SWITCHES])
+# the ladder's unit at the converter input, and the gain that the linearity stacks assume
+FINE_UNIT = 0.003125
+BUDGET_GAIN = 0.87
 
 
 def edge(n):
@@ -88,7 +95,7 @@ def deck(run):
     on_from, on_to = edge(SINE_FIRST), edge(SINE_FIRST + SINE_SAMPLES)
     lines.append(f"meas tran supply_on avg i(vsupply) from={on_from:.4e} to={on_to:.4e}")
     lines.append(f"meas tran supply_off avg i(vsupply) from={pd_from:.4e} to={pd_to:.4e}")
-    lines.append(f"meas tran vcm_cal avg v(vcm) from=200n to=1200n")
+    lines.append("meas tran vcm_cal avg v(vcm) from=200n to=1000n")
     lines.append(f"meas tran vcm_run avg v(vcm) from={on_from:.4e} to={on_to:.4e}")
     for k in range(16):
         for bit in range(5):
@@ -252,12 +259,50 @@ def main():
         print(f"offset_lsb{suffix} = {linearity.offset_lsb:.4f}")
         print(f"gain_error{suffix} = {linearity.gain_error:.5f}")
 
+    # code 15 spans comparator 1's negative transition to the msb's, code 16 the msb's to comparator 1's
+    after = levels[0]
+    T, _ = measure.transitions(after[0] - vcm, (after[1:] - vcm) / gain)
+    print(f"code15_width_dc_lsb = {(T[15] - T[14]) / measure.LSB:.4f}")
+    print(f"code16_width_dc_lsb = {(T[16] - T[15]) / measure.LSB:.4f}")
+
+    # The search kept each slice's code and dropped the next one up, so its clocked
+    # threshold lies between the dc thresholds of the two codes, taken against the
+    # nominal fine tap that it was trimmed to.
+    targets = np.array([-FINE_UNIT] + [gain * (5 * k - 1) * FINE_UNIT for k in range(1, 16)])
+    low_offset = targets - (levels[0] - vcm)
+    high_offset = np.where(np.array(trims) < 31, targets - (levels[3] - vcm), low_offset)
+    clocked = vcm + targets - (low_offset + high_offset) / 2
+    for k in range(16):
+        if trims[k] == 31:
+            print(f"slice {k} ended on code 31: its clocked offset is {low_offset[k] * 1e3:.3f} mV or more")
+            continue
+        print(f"clocked_offset{k}_mv = {(low_offset[k] + high_offset[k]) / 2 * 1e3:.3f}")
+        print(f"clocked_offset{k}_span_mv = {(high_offset[k] - low_offset[k]) * 1e3:.3f}")
+    T, _ = measure.transitions(clocked[0] - vcm, (clocked[1:] - vcm) / gain)
+    print(f"code15_width_clocked_lsb = {(T[15] - T[14]) / measure.LSB:.4f}")
+    print(f"code16_width_clocked_lsb = {(T[16] - T[15]) / measure.LSB:.4f}")
+    print(f"fold_gain_budget = {BUDGET_GAIN}")
+
+    # sampling switches over the first tracking phase after wake
+    awake = (times >= WAKE) & (times <= WAKE + 10e-9)
+    for side in ("vinp", "vinn"):
+        current = (columns[f"{side}_s"][awake] - columns[side][awake]) / 50
+        print(f"wake_{side}_current_ma = {np.abs(current).max() * 1e3:.4f}")
+    for name, (source, held) in SWITCHES.items():
+        channel = np.minimum(columns[source][awake], columns[held][awake])
+        print(f"wake_{name}_gate_v = {(columns[f'xdut.xarray.xsample_{name}.boost'][awake] - channel).max():.4f}")
+
     # wake: vcal 100 ns after wake against its calibrated level, through each slice's slope
     slopes = (levels[3] - levels[2]) / np.where(vcals[3] != vcals[2], vcals[3] - vcals[2], np.inf)
     shift = [abs((at(times, columns[f"xdut.vcal{k}"], WAKE + 100e-9) - at(times, columns[f"xdut.vcal{k}"], edge(SINE_FIRST + 16))) * slopes[k])
              for k in range(16)]
     referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
     print(f"wake_error_lsb = {max(referred):.4f}")
+    # the code that valid first marks is decided 80 to 85 ns after en
+    shift = [abs((at(times, columns[f"xdut.vcal{k}"], WAKE + 80e-9) - at(times, columns[f"xdut.vcal{k}"], edge(SINE_FIRST + 16))) * slopes[k])
+             for k in range(16)]
+    referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
+    print(f"wake_first_valid_lsb = {max(referred):.4f}")
 
     own = os.times()
     print(f"system_cpu_s = {simulator_cpu_s() + own.user + own.system:.1f}")
