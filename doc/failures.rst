@@ -177,3 +177,71 @@ The planted trim fault stopped working
 The first planted trim fault swapped the labels of the trim mux's s3 and s4 input pins.
 xschem writes a leaf's port list from its symbol and names the nets after the labels, so the swap renamed both ends alike and the netlist did not change; the trim bench gave the same 0.463 LSB with and without it.
 The fault now wires the first-level switches of taps 3 and 4 to each other's tap, which the trim bench catches at tt with a largest step of 0.897 LSB.
+
+Transmission-gate trim trees could not settle in a half clock
+-------------------------------------------------------------
+
+The 32:1 trim mux of lvt transmission gates took 18 ns at ss cold to settle within 0.1 mV after a select change from code 31 to 16, against the 5 ns that each trial of the search gives Vcal.
+Near 0.95 V a 1/4 µm gate is 5.9 kΩ with about 2.6 fF per terminal, and five levels in series give about 45 times that product whatever the sizing (9.2 ns with 1/4 µm gates, 8.0 ns with 2/8 µm).
+The tree is now built of native thick-oxide NMOS switches, which have no dead band in the window and settle in 2.7 ns at ss cold with 82 devices a mux instead of 140.
+
+A native switch of 120 µm had no model
+--------------------------------------
+
+nfet_03v3_nvt at W = 120 µm with six fingers stopped the fine ladder's netlist with "could not find a valid modelname", because the kit's native bins end at a total width of 101 µm.
+The fine ladder's top switch is 100 µm in five fingers.
+
+Doubling the fine ladder's current unbalanced vcm
+-------------------------------------------------
+
+With the fine ladder at twice its current, to bring the reference path within 1 kΩ, the 50 Ω vref source became a larger share of the string, and the return string drew 3.2 µA more than the ladder supplied at tt.
+The return units are 19.73 µm long instead of 19.32 µm, which leaves 0.33 µA at tt.
+
+The first sample on the top fine tap was short at ss
+----------------------------------------------------
+
+With 40 µm switches at the fine mux's tap level, the first sample of tap 15 was 0.13 mV low at ss, while with an ideal source on the fine node it was settled.
+The error scaled with that width (0.18, 0.13 and 0.02 mV for 20, 40 and 80 µm), and its mechanism was not found; the tap level is 80 µm.
+
+Each fine slice's first stage began its decision far from its switching point
+-----------------------------------------------------------------------------
+
+The decision bench found the clocked decision 30 to 34 mV above the dc threshold at tt and 37 to 47 mV at ss, because the bus reset left each slice's first-stage output hundreds of mV from its gain stage's switching point and half a clock was too short to resolve from there.
+A small switch now shorts each fine slice's first-stage output to its gain stage's output from phi_m until a buffer delay after the fold, which leaves 0.9 to 4.5 mV at tt.
+The bootstrapped sampling switch's turn-off charge, 5.5 to 6.2 mV on Cs1, is cancelled by a 3 fF capacitor stepped after the switch opens, which leaves +1.4 mV at ss and −2.1 mV at ff because the capacitor's charge follows vdd and the switch's does not.
+
+The decision bench's first dc sweep took 8 minutes
+--------------------------------------------------
+
+With the clock stopped, every point of a dc sweep of the whole forced array needed gmin stepping as the early latch and the fold logic flipped.
+The bench sweeps lone slices sized as in the array, which gives the same thresholds in 8 s.
+
+The decision bench's search stuck near its first step
+-----------------------------------------------------
+
+A slice's first decision in a block was made on the previous block's level, and the search then ran to the edge of its range.
+Each block now begins with a settling cycle. With every Vcal at mid code the msb also sat above comparator 1 at ss, so the early latch folded Cs2 and the fine searches read vcm; the msb's Vcal now sets its threshold lowest outside its own blocks, as after its trim.
+
+XSPICE devices set trtol to 1
+-----------------------------
+
+ngspice lowers the truncation tolerance from 7 to 1 in any deck that holds XSPICE devices and reports it once in the log, and .option trtol does not change it.
+The system transient therefore took 16.7 time points per ns where 6.8 would do, and loosening trtol seemed to gain nothing.
+The system deck sets xtrtol to 7, which less than halved the iterations. Against trtol 1 it moved one trim code at tt (comparator 4 of sample 1 ended one code lower) and the figures that follow from it.
+
+Device bypass moved the wake and sleep figures
+----------------------------------------------
+
+.option bypass=1 saved 11 to 34% of the system transient at tt, but moved wake_error_lsb by 0.25 LSB, pd_current_ua by 1.5% and two ramp codes in sample 2, because slow tap recovery and leakage are what it skips. It is not used.
+
+Every dc sweep of the converter began with a full operating point
+-----------------------------------------------------------------
+
+On the whole converter the first point of a dc sweep took about 1,300 Newton iterations, more than the sweep itself.
+The msb's capacitor node now follows the bus through a bench source, so that one sweep a code set serves all sixteen comparators.
+
+The trim bench took 27 minutes at ss cold
+-----------------------------------------
+
+The trim bench's dc sweeps of sixteen lone slices took about 400 Newton iterations a point at ss cold, where the slices' gain is highest.
+Each slice's input is now held by a bench servo at the level where its gain stage's output crosses vdd/2, and one operating point a code set gives every threshold, within 0.06 mV of the sweep's, in 42 s.
