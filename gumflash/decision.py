@@ -196,11 +196,18 @@ def main():
     parser = argparse.ArgumentParser(description="clocked decision against dc threshold of the array's slices")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--vcal", type=float, help="Vcal of every slice; mid code of its coarse ladder if absent")
+    parser.add_argument("--slices", default=",".join(str(t) for t in SLICES),
+                        help="comma-separated subset of msb, early, 1, 8 and 15, searched in that order")
     arguments = parser.parse_args()
     corner = arguments.corner
+    chosen = [t if t in ("msb", "early") else int(t) for t in arguments.slices.split(",")]
+    if not chosen or any(t not in SLICES for t in chosen):
+        parser.error(f"--slices takes a subset of {', '.join(str(t) for t in SLICES)}")
     vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     folder = spice.ROOT / "build/decision" / corner
+    if chosen != SLICES:
+        folder = folder.with_name(f"{corner}_{'_'.join(str(t) for t in chosen)}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "trim_levels").mkdir(exist_ok=True)
@@ -213,15 +220,15 @@ def main():
     dc = {int(k): float(v) for k, v in re.findall(r"(?m)^dc (\d+) (\S+)$", log)}
     if sorted(dc) != DC_SLICES:
         raise spice.SimulationError("dc: the log lacks some thresholds")
-    gate_dc = {t: dc[0 if t in ("msb", "early") else t] for t in SLICES}
+    gate_dc = {t: dc[0 if t in ("msb", "early") else t] for t in chosen}
     # the msb and the early latch see Cs1 alone, the fine slices the bus
-    centres = {t: gate_dc[t] if t in ("msb", "early") else vcm + (gate_dc[t] - vcm) / GAIN_GUESS for t in SLICES}
+    centres = {t: gate_dc[t] if t in ("msb", "early") else vcm + (gate_dc[t] - vcm) / GAIN_GUESS for t in chosen}
 
     log = spice.run(tran_deck(corner, vcal, low, centres), folder, "search", minutes=30)
     cpu = float(re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log).group(1))
     state = {int(b): float(v) for b, v in re.findall(r"(?m)^state (\d+) (\S+)$", log)}
     warm = len(GAIN_LEVELS) - 1
-    found = samples(log, -warm, len(SLICES) * BLOCK)
+    found = samples(log, -warm, len(chosen) * BLOCK)
     gains = (found["bus"][:warm] - found["rest"][:warm]) / (found["held"][:warm] - vcm)
     gain = float(np.mean(gains))
     found = {name: values[warm:] for name, values in found.items()}
@@ -230,7 +237,7 @@ def main():
     print("levels in mV from vcm; offset, overdrive at the latch and charge shift in mV at the gate; sampling pedestal in mV on Cs1")
     print(f"{'slice':>6} {'dc':>9} {'flip':>9} {'offset':>8} {'resolve':>8} {'charge':>8} {'pedestal':>9}")
     figures = {}
-    for b, t in enumerate(SLICES):
+    for b, t in enumerate(chosen):
         last = (b + 1) * BLOCK - 1
         part = slice(b * BLOCK + 1, last + 1)
         flip = centres[t] + state[b]
@@ -245,9 +252,12 @@ def main():
         figures[t] = offset
         print(f"{t!s:>6} {(gate_dc[t] - vcm) * 1e3:9.3f} {(flip - vcm) * 1e3:9.3f} {offset * 1e3:8.3f} "
               f"{resolve * 1e3:8.3f} {(resolve - offset) * 1e3:8.3f} {pedestal * 1e3:9.3f}")
-    worst = max((t for t in SLICES if t != "early"), key=lambda t: abs(figures[t]))
-    print(f"decision_offset_max_mv = {abs(figures[worst]) * 1e3:.3f} (slice {worst})")
-    print(f"early_offset_mv = {figures['early'] * 1e3:.3f}")
+    measured = [t for t in chosen if t != "early"]
+    if measured:
+        worst = max(measured, key=lambda t: abs(figures[t]))
+        print(f"decision_offset_max_mv = {abs(figures[worst]) * 1e3:.3f} (slice {worst})")
+    if "early" in figures:
+        print(f"early_offset_mv = {figures['early'] * 1e3:.3f}")
     print(f"transient cpu {cpu:.1f} s")
 
 

@@ -13,12 +13,19 @@ xsample_vcm vcm a2 phi_sc phi_scb vdd vss sample_switch
 xcs1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* The msb has no preset, because the early latch reads it 0.7 ns after sampling.
+* The msb tracks Cs1 without a reset, and at ss cold its first stage slews so slowly
+* that it would decide from the previous samples. Its x is therefore preset to the gain
+* stage's switching point for two delay buffers after the output latch has captured,
+* and tracks the new level from there for the rest of the tracking phase.
+xmsb_delay phi_l vss vss vdd vdd msb_delay sky130_fd_sc_hd__clkdlybuf4s50_1
+xmsb_release msb_delay vss vss vdd vdd msb_release sky130_fd_sc_hd__clkdlybuf4s50_1
+* low in power-down with phi_l
+xmsb_preset msb_release phi_l vss vss vdd vdd msb_preset sky130_fd_sc_hd__and2b_1
 * msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
 * captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
 * keep each device's width, and so its model bin, the same as in the fine slices.
-xmsb a1 vcal0 phi_l vss dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
-xdummy a2 vcal0 phi_l vss dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
+xmsb a1 vcal0 phi_l msb_preset dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
+xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
 
 * early msb latch for the fold only. The trim search reads dec0 from the rising-edge
 * latch, because Vcal has had only 0.7 ns to settle when the early latch captures.
