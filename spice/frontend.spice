@@ -33,17 +33,23 @@ xhold_p hold phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xhold_n hold middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * grounds the bottom plate on phib rising
 xhold_f vdd phib hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The nmos channel leaves about 6 mV on 1 pF at turn-off whatever the level, since
-* its gate swings by the input plus 0.83 vdd. A vdd step through xcompensate returns
-* that charge two gate delays after phib rises, once boost has opened the switch.
+* The nmos channel leaves about 6 mV on 1 pF at turn-off, since its gate swings by
+* the input plus 0.83 vdd, and that charge follows 0.83 vdd less the nmos threshold.
+* A step through xcompensate returns it three gate delays after phib rises, once boost
+* has opened the switch. The step is pulled up by an nmos of the switch's own type, so
+* that it rises to vdd less that threshold and tracks the channel over the corners.
 * minimum, delays phib
 xdelay_p delayed_b phib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay_n delayed_b phib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, drives xcompensate
-xstep_p step delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, gate of the follower
+xlift_p lift delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlift_n lift delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, follower: the step stops one nmos threshold below vdd
+xstep_p vdd lift step vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, holds the step low while the switch tracks
 xstep_n step delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 3.0 fF, returns the turn-off charge of xnmos
-xcompensate out step sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+* 6.0 fF against the tracking step, returns the turn-off charge of xnmos
+xcompensate out step sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
 .ends sample_switch
 
 * b is the bus side, the shared drain of two fingers
