@@ -245,3 +245,23 @@ The trim bench took 27 minutes at ss cold
 
 The trim bench's dc sweeps of sixteen lone slices took about 400 Newton iterations a point at ss cold, where the slices' gain is highest.
 Each slice's input is now held by a bench servo at the level where its gain stage's output crosses vdd/2, and one operating point a code set gives every threshold, within 0.06 mV of the sweep's, in 42 s.
+
+The msb's decision followed earlier samples at ss
+-------------------------------------------------
+
+The msb tracks Cs1 with no reset, and at −40 C its first-stage output slews only 0.03 to 0.06 V/ns, so its decision followed the samples before it and, within about a millivolt of the early latch's threshold, the fold that the early latch had chosen.
+The decision bench's search for it ran to the edge of its ±16 mV range, and the early latch's wrong folds spoiled the fine slices' searches in the same run.
+The msb and its dummy are now preset like the fine slices, for two delay buffers after the output latch captures.
+
+A fixed compensation capacitor did not follow the sampling switch
+-----------------------------------------------------------------
+
+A capacitor stepped to vdd injects a charge that follows vdd, while the bootstrapped switch's charge follows its threshold and mobility, so the pedestal on Cs1 went from +1.4 mV at ss to −1.8 mV at ff.
+The 6 fF capacitor is now stepped by an nfet_01v8 follower of the switch's own type, which leaves −0.2 to −1.0 mV.
+
+The preset leaves each fine slice at its gain stage's switching point, not its latch's
+-------------------------------------------------------------------------------------
+
+The preset sets each gain stage's output to that stage's own switching point, while the output latch decides at its input's switching point.
+At ss, comparator 8's gain stage moved its output from 0.52 to only 0.88 V in 3 ns with 16 mV of overdrive, and the latch read the wrong side, so the clocked decision lies 12 mV above the dc threshold there.
+A faster gain stage without a matching switching point gave −22.6 mV and was not kept. Presetting to the latch's switching point is still open.
