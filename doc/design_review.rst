@@ -112,11 +112,23 @@ Later findings
      - benches/blocks/frontend_tran.sp at ss, tt and ff
      - Recorded, not fixed.
 
+Trim reference
+--------------
+
+Dc sweeps of lone first stages (M3 in M2's device type, threshold against Vcal at tt, ss and ff) settled the choice.
+With one ladder whose ends follow a replica, the window's curvature changed sign between ss cold, where M3 runs near weak inversion, and ff, where it runs in strong inversion, and the comparators near vcm drifted away from comparator 8 by up to 89 mV at ss.
+M3's width is therefore set per slice, with its length at 1 µm for matching, and each of two ladders has its codes 0, 16 and 31 pinned by a replica loop, one ladder for comparators 4 to 15 around a replica of comparator 8 and one for the msb and comparators 1 to 3 around a replica of comparator 2.
+Per-slice tap maps on one longer ladder were not used, since a fixed map cannot follow a drift that changes sign over the corners.
+
+.. image:: trim_curves.png
+
+Threshold against code for the msb, comparator 8 and comparator 15 at tt, ss and ff, each from its mid-code level, from the trim bench on nominal devices (schematic), drawn by doc/trim_curves.py.
+
 Switches at the sizing corner
 -----------------------------
 
 On-resistance at ss, 1.71 V, −40 C (res and cap high), from the schematic decks under benches/blocks.
-The coarse ladder's header carries only the ladder's DC current and was not measured.
+The coarse ladders have no switch in their strings; their followers were not measured as switches.
 
 .. list-table::
    :header-rows: 1
@@ -142,22 +154,22 @@ The coarse ladder's header carries only the ladder's DC current and was not meas
      - 5.05, 5.73 kΩ
      - frontend_ron.sp
    * - fine mux, whole tree
-     - lvt nfet 12/0.15, lvt pfet 48/0.35 each level
-     - 0.85, 0.95, 1.05, 1.15 V
-     - 1345, 1496, 1035, 769 Ω
+     - native nfet_03v3_nvt, 80 µm at the taps and 40 µm above
+     - 0.85 to 1.15 V
+     - 174 to 244 Ω, 670 Ω with tap 8 and the sources
      - fine_mux_ron.sp
    * - fine ladder top switch
-     - lvt nfet 60/0.15, lvt pfet 240/0.35
+     - native nfet_03v3_nvt 100/0.5 in five fingers
      - vref
-     - 43.7 Ω
+     - not measured alone
      - fine_ladder_op.sp
    * - fine ladder return switch
-     - nfet_01v8 10/0.15
+     - nfet_01v8 20/0.15
      - near vss
-     - 81 Ω
+     - not measured alone
      - fine_ladder_op.sp
    * - trim mux, whole tree
-     - lvt TGs of 0.42/0.84 µm at the taps, then 3/14, 2/9, 1.5/6 and 1.2/3 µm
-     - 0.45, 0.75, 1.1 V
-     - 7.07, 19.1, 23.0 kΩ
+     - native nfet_03v3_nvt 1/0.5 at every level
+     - 0.6, 0.95, 1.3 V
+     - 9.8, 13.0, 23.0 kΩ
      - trim_mux_ron.sp
