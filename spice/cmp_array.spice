@@ -13,14 +13,13 @@ xsample_vcm vcm a2 phi_sc phi_scb vdd vss sample_switch
 xcs1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* The msb tracks Cs1 without a reset, and at ss cold its first stage slews so slowly
-* that it would decide from the previous samples. Its x is therefore preset to the gain
-* stage's switching point for two delay buffers after the output latch has captured,
-* and tracks the new level from there for the rest of the tracking phase.
+* The msb tracks Cs1 without a reset, and its first stage slews too slowly to follow a
+* near-Nyquist input in time for the early latch. Its x is therefore held at the gain
+* stage's switching point through the tracking phase, from a delay buffer after the
+* output latch has captured until phi_r opens at the sampling instant, and resolves
+* the held sample from there. Low in power-down with phi_r.
 xmsb_delay phi_l vss vss vdd vdd msb_delay sky130_fd_sc_hd__clkdlybuf4s50_1
-xmsb_release msb_delay vss vss vdd vdd msb_release sky130_fd_sc_hd__clkdlybuf4s50_1
-* low in power-down with phi_l
-xmsb_preset msb_release phi_l vss vss vdd vdd msb_preset sky130_fd_sc_hd__and2b_1
+xmsb_preset phi_r msb_delay vss vss vdd vdd msb_preset sky130_fd_sc_hd__and2_1
 * msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
 * captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
 * keep each device's width, and so its model bin, the same as in the fine slices.

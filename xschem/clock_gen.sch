@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 160 -500 0 0 {name=l8 lab=clock_gated}
 C {devices/lab_pin.sym} 240 -500 0 1 {name=l9 lab=phi_l}
 T {16 flip-flops and wire, 68 fF} 160 -470 0 0 0.25 0.25 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 -300 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 160 -300 0 0 {name=l10 lab=clock_gated}
+C {devices/lab_pin.sym} 160 -300 0 0 {name=l10 lab=clock_early}
 C {devices/lab_pin.sym} 240 -300 0 1 {name=l11 lab=msb_delay}
-T {0.35 ns: phi_m 0.7 ns after clk falls} 160 -270 0 0 0.25 0.25 {}
+T {with x26: phi_m about 1.2 ns after clk falls} 160 -270 0 0 0.25 0.25 {}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 200 -100 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 160 -100 0 0 {name=l12 lab=msb_delay}
 C {devices/lab_pin.sym} 240 -100 0 1 {name=l13 lab=fold_delay_a}
@@ -133,3 +133,7 @@ T {reference pmos switches, 40 fF} 1960 -1070 0 0 0.25 0.25 {}
 T {phi_m and phi_f fall only after phi_l has risen, through x8 and x10} 200 -1350 0 0 0.3 0.3 {}
 T {phi_r and phi_s close only after phi_f has fallen, through x13 and x17} 200 -1300 0 0 0.3 0.3 {}
 T {en low: enable_b holds phi_m and phi_f low, clock_gated holds phi_r and phi_s low} 200 -1250 0 0 0.3 0.3 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 -1300 0 0 {name=x26 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 160 -1300 0 0 {name=l70 lab=clock_gated}
+C {devices/lab_pin.sym} 240 -1300 0 1 {name=l71 lab=clock_early}
+T {gives the msb's preset release time to resolve before phi_m} 160 -1270 0 0 0.25 0.25 {}
