@@ -168,28 +168,34 @@ def code_error_max(codes, vd, lsb=LSB):
     return float(np.max(np.abs(codes - ideal)))
 
 
-def average_power(t, current, volts, start, stop):
-    """Return the mean of volts * current over [start, stop].
+def window_mean(t, values, start, stop):
+    """Return the mean of a waveform over [start, stop].
 
-    volts may be a scalar supply or a waveform on the same time grid. The
-    product is interpolated linearly at the window ends and integrated by
+    The waveform is interpolated linearly at the window ends and integrated by
     trapezoids on the simulator's uneven time steps.
     """
     t = _vector("t", t)
-    current = _vector("current", current, t.size)
-    volts = np.broadcast_to(np.asarray(volts, dtype=float), t.shape)
-    volts = _vector("volts", volts, t.size)
+    values = _vector("values", values, t.size)
     start, stop = _scalar("start", start), _scalar("stop", stop)
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise ValueError("t must have two or more strictly increasing samples")
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start}..{stop} outside the data {t[0]}..{t[-1]}")
-    power = volts * current
     inside = (t > start) & (t < stop)
     times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([np.interp([start], t, power), power[inside], np.interp([stop], t, power)])
-    widths = np.diff(times)
-    return float(np.sum(widths * (values[:-1] + values[1:]) / 2) / (stop - start))
+    points = np.concatenate([np.interp([start], t, values), values[inside], np.interp([stop], t, values)])
+    return float(np.sum(np.diff(times) * (points[:-1] + points[1:]) / 2) / (stop - start))
+
+
+def average_power(t, current, volts, start, stop):
+    """Return the mean of volts * current over [start, stop].
+
+    volts may be a scalar supply or a waveform on the same time grid.
+    """
+    t = _vector("t", t)
+    current = _vector("current", current, t.size)
+    volts = _vector("volts", np.broadcast_to(np.asarray(volts, dtype=float), t.shape), t.size)
+    return window_mean(t, volts * current, start, stop)
 
 
 def sar_search(threshold_of_code, target):

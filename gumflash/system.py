@@ -292,17 +292,19 @@ def main():
         channel = np.minimum(columns[source][awake], columns[held][awake])
         print(f"wake_{name}_gate_v = {(columns[f'xdut.xarray.xsample_{name}.boost'][awake] - channel).max():.4f}")
 
-    # wake: vcal 100 ns after wake against its calibrated level, through each slice's slope
+    # Wake: vcal 100 ns after wake against its calibrated level, through each slice's
+    # slope. Each level is vcal's mean over one clock period with the input at zero, since
+    # the slices' kickback moves vcal by several millivolts within a period.
     slopes = (levels[3] - levels[2]) / np.where(vcals[3] != vcals[2], vcals[3] - vcals[2], np.inf)
-    shift = [abs((at(times, columns[f"xdut.vcal{k}"], WAKE + 100e-9) - at(times, columns[f"xdut.vcal{k}"], edge(SINE_FIRST + 16))) * slopes[k])
-             for k in range(16)]
-    referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
-    print(f"wake_error_lsb = {max(referred):.4f}")
+
+    def period_mean(k, end):
+        return measure.window_mean(times, columns[f"xdut.vcal{k}"], end - PERIOD, end)
+
     # the code that valid first marks is decided 80 to 85 ns after en
-    shift = [abs((at(times, columns[f"xdut.vcal{k}"], WAKE + 80e-9) - at(times, columns[f"xdut.vcal{k}"], edge(SINE_FIRST + 16))) * slopes[k])
-             for k in range(16)]
-    referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
-    print(f"wake_first_valid_lsb = {max(referred):.4f}")
+    for name, moment in (("wake_error_lsb", WAKE + 100e-9), ("wake_first_valid_lsb", WAKE + 85e-9)):
+        shift = [abs((period_mean(k, moment) - period_mean(k, POWERDOWN)) * slopes[k]) for k in range(16)]
+        referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
+        print(f"{name} = {max(referred):.4f}")
 
     own = os.times()
     print(f"system_cpu_s = {simulator_cpu_s() + own.user + own.system:.1f}")

@@ -12,6 +12,7 @@ from gumflash.measure import (
     sndr_db,
     transfer,
     transitions,
+    window_mean,
 )
 
 IDEAL = np.arange(1, 16) * LSB / 2
@@ -262,3 +263,11 @@ def test_sar_search_rejects_nan():
         sar_search(lambda code: 100 - 3 * code, np.nan)
     with pytest.raises(ValueError):
         sar_search(lambda code: np.nan, 40)
+
+
+def test_window_mean_of_a_square_wave_over_one_period():
+    # kickback-like ripple: 3 mV high for a third of each 10 ns period
+    t = np.array([0.0, 2.0, 2.0001, 5.0, 5.0001, 10.0, 12.0, 12.0001, 15.0, 15.0001, 20.0])
+    ripple = np.array([0.5, 0.5, 0.503, 0.503, 0.5, 0.5, 0.5, 0.503, 0.503, 0.5, 0.5])
+    assert window_mean(t, ripple, 10.0, 20.0) == pytest.approx(0.5009, abs=1e-6)
+    assert window_mean(t, ripple, 2.0, 5.0) == pytest.approx(0.503, abs=1e-6)

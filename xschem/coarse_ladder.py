@@ -20,14 +20,15 @@ OHMS_PER_UM = 56.6
 END_UM = 1.284
 
 # Each ladder pins its replica's threshold at codes 0, 16 and 31 to levels in
-# 6.25 mV units above vcm (d) or below it (r), 16 and 15 codes apart. The low ladder serves the msb and
+# 6.25 mV units above vcm (d) or below it (r), 16 and 15 codes apart. The last
+# figure of each pin is the side of its loop's MIM capacitor in um. The low ladder serves the msb and
 # comparators 1 to 3, whose thresholds near vcm drift away from slice 8's over
 # the corners.
 LADDERS = {
     "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0, "weights": HIGH_WEIGHTS,
-                      "pins": (("b", "t0", "d34"), ("m", "t16", "d17"), ("t", "t31", "d1"))},
+                      "pins": (("b", "t0", "d34", 8), ("m", "t16", "d17", 14), ("t", "t31", "d1", 14))},
     "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 12, "weights": LOW_WEIGHTS,
-                          "pins": (("b", "t0", "d21"), ("m", "t16", "d4"), ("t", "t31", "r12"))},
+                          "pins": (("b", "t0", "d21", 14), ("m", "t16", "d4", 14), ("t", "t31", "r12", 14))},
 }
 
 MOS_AREAS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,8 +70,8 @@ class Sheet:
         if note:
             self.note(x + 30, y - 10, note)
 
-    def capacitor(self, x, y, name, side, note=None):
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W=14 L=14 MF=1 "
+    def capacitor(self, x, y, name, side, size, note=None):
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={size} L={size} MF=1 "
                           f"spiceprefix=X}}")
         self.label(x, y - 30, side, 1)
         self.label(x, y + 30, "vss", 1)
@@ -130,7 +131,7 @@ def schematic(ladder):
     # three servo loops: each replica's threshold is pinned to a reference level
     # by the follower that drives its own trim gate and one tap of the ladder
     lp, w3 = ladder["replica"]
-    for column, (end, tap, reference) in enumerate(ladder["pins"]):
+    for column, (end, tap, reference, size) in enumerate(ladder["pins"]):
         x0 = 600 + 900 * column
         out = f"x_{end}"
         for copy in range(REPLICAS):
@@ -141,7 +142,13 @@ def schematic(ladder):
             sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", w3, 1.0, f"s_{end}", tap, "vss", "vss")
         sheet.mos(x0 + 400, -1000, f"MF{end.upper()}", "nfet_01v8_lvt", 30, 0.15, "vf", out, tap, "vss",
                   "follower, 1/gm well below the ladder")
-        sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, "0.4 pF, dominant pole")
+        if size == 14:
+            note = "0.4 pF, dominant pole"
+        else:
+            # This loop's replica sits at t0, in weak inversion at ss cold, where its
+            # crossover with 0.4 pF was 1.6 MHz; 0.14 pF keeps 52 degrees at ff.
+            note = "0.14 pF, slow replica at ss cold"
+        sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, size, note)
         sheet.mos(x0 + 400, -600, f"MZ{end.upper()}", "pfet_01v8_lvt", 0.42, 0.35, out, "on", "vref", "vdd",
                   "parks the loop near its level in power-down")
 
