@@ -265,3 +265,18 @@ The preset leaves each fine slice at its gain stage's switching point, not its l
 The preset sets each gain stage's output to that stage's own switching point, while the output latch decides at its input's switching point.
 At ss, comparator 8's gain stage moved its output from 0.52 to only 0.88 V in 3 ns with 16 mV of overdrive, and the latch read the wrong side, so the clocked decision lies 12 mV above the dc threshold there.
 A faster gain stage without a matching switching point gave −22.6 mV and was not kept. Presetting to the latch's switching point is still open.
+
+The early latch read the msb's preset and not its sample
+--------------------------------------------------------
+
+Once the msb was held at its switching point through tracking, amp0 started each decision at its gain stage's switching point and had to reach the early latch's own within about 1.2 ns.
+The decision bench found the early decision 8.0 mV below the dc threshold at tt and 5.8 mV at ff, and at ss its search ran to the edge of its 16 mV range.
+The early latch now reads amp0 through an inverter of the msb's gain stage sizes, which switches where amp0 is held, and takes Q_N.
+That leaves +0.7 mV at tt, +0.3 mV at ss and +1.3 mV at ff.
+
+A second gain inverter in the fine slices did not help
+------------------------------------------------------
+
+An inverter of the gain stage's sizes between amp and the output latch, with the latch's Q_N as the decision, moved comparator 8's clocked decision from +30.3 to −11.5 mV at ss but from −1.5 to −13.5 mV at tt.
+Its output is not preset, so it starts each decision from the gain stage's preset level amplified once more, and it is as slow as the gain stage at ss cold.
+Four fingers of it gave −22.2 to +17.2 mV at ss, and a switch that also shorted its input to its output, so that it started at its own switching point, gave +14.8 to +37.8 mV, since the latch's switching point was then as far as before.

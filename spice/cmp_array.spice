@@ -28,7 +28,15 @@ xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.
 
 * early msb latch for the fold only. The trim search reads dec0 from the rising-edge
 * latch, because Vcal has had only 0.7 ns to settle when the early latch captures.
-xearly phi_m amp0 vss vss vdd vdd msb_early sky130_fd_sc_hd__dfxtp_1
+* The msb's preset leaves amp0 at its gain stage's switching point, not the early
+* latch's, and amp0 did not cross the latch's own in time (doc/failures.rst). The latch
+* therefore reads amp0 through an inverter that switches where the gain stage does,
+* and takes Q_N.
+* as the msb's M4
+xearly_p early_d amp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as the msb's M5
+xearly_n early_d amp0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xearly phi_m early_d vss vss vdd vdd early_q msb_early sky130_fd_sc_hd__dfxbp_1
 
 * fold select from the early msb decision
 xfold1 phi_f msb_early vss vss vdd vdd s1 sky130_fd_sc_hd__and2_1
