@@ -280,3 +280,11 @@ A second gain inverter in the fine slices did not help
 An inverter of the gain stage's sizes between amp and the output latch, with the latch's Q_N as the decision, moved comparator 8's clocked decision from +30.3 to −11.5 mV at ss but from −1.5 to −13.5 mV at tt.
 Its output is not preset, so it starts each decision from the gain stage's preset level amplified once more, and it is as slow as the gain stage at ss cold.
 Four fingers of it gave −22.2 to +17.2 mV at ss, and a switch that also shorted its input to its output, so that it started at its own switching point, gave +14.8 to +37.8 mV, since the latch's switching point was then as far as before.
+
+A dummy on amp did not take back the preset's release kick
+----------------------------------------------------------
+
+Releasing the preset pulls amp down by about 116 mV at ss in a lone slice, and amp has not recovered 3 ns later.
+A dummy of half M6's width on amp, driven by preset_b like M9 on x, moved the clocked decisions at tt from −0.15, −1.48 and −3.00 mV (comparators 1, 8 and 15) to −3.9, −6.2 and −5.0 mV, and a dummy of M6's full width to −11.6, −12.2 and −7.9 mV.
+At ss both left comparator 8's search at −22.9 mV, where it sticks at the same level with either size.
+The kick is therefore not M6's channel charge alone, and the dummy was not kept. The fine slices' clocked offsets stay open with inl, dnl and missing_codes.
