@@ -22,32 +22,32 @@ Findings on the plan
      - serious
      - The ladder spans M3's triode window above a diode-connected replica of M3, with graded taps.
      - trim bench at tt, ss and ff
-     - See the trim rows below. The grading works at tt for one slice, but the gain still spreads between slices and over corners.
+     - Trim bench on nominal devices, schematic, signoff run in CI at revision 383a945: largest step 0.463, 0.498 and 0.480 LSB and smallest reach 96.75, 92.97 and 98.71 mV at tt, ss and ff, all met, with two ladders pinned by replica loops and M3 sized per slice (Trim reference below).
    * - With targets at the ideal levels, the MSB and comparator 1 residuals add at codes 15 and 16, and mid-scale DNL reaches 0.66 to 0.88 LSB.
      - serious
      - Every target sits one fine unit below its ideal level; the fine ladder is 4, 14 × 5 and 6 units with the MSB's target on a return string below vcm.
      - system bench, dnl_lsb and per-comparator residuals
-     - System bench at tt, both samples, schematic: DNL 1.00 LSB with one missing code in each. The DC thresholds after trim sit 0.2 to 1.0 LSB below their targets (per-slice residuals in the bench's output), so the residual is no longer centred. Listed.
+     - The targets stay one fine unit, 3.125 mV on Cs1, below the ideal levels, about half the largest step. System bench, schematic, signoff run in CI at revision 383a945: DNL tt 1.56 and 1.41, ss 1.89 and 1.66, ff 0.94 and 0.72 LSB with tt 2 and 1, ss 3 and 1, ff 0 and 0 missing codes. Each slice's DC threshold after trim lies off its target by its clocked offset (see the code 15 row of the second review), so the residual is not centred. Listed.
    * - The fine ladder's current through the 50 Ω vcm source shifts vcm by 3.5 to 4 mV during calibration.
      - serious
      - A return string from vcm to vss carries the same current, and both switch off together.
      - system bench, vcm_shift_mv
-     - System bench, schematic: −0.31 mV at tt, −0.45 mV at ss, −0.49 mV at ff.
+     - System bench, schematic, signoff run in CI at revision 383a945: tt −0.33 and −0.32, ss −0.19 and −0.06, ff −0.75 and −0.72 mV.
    * - Reach from mid code was budgeted as 93 mV against a 90 mV limit.
      - serious
      - Systematic error at mid code ±40 mV, σ ≤ 12.5 mV, nominal step 6.6 mV.
      - trim bench, range_mv
-     - trim bench on the schematic: missed at tt (73 mV) and ss (29 mV), met at ff (122 mV).
+     - Trim bench, schematic, signoff run in CI at revision 383a945: 96.75, 92.97 and 98.71 mV at tt, ss and ff, met. At the crossings ff at 1.71 V gives 85.74 mV, missed on the msb (README, Trim reference).
    * - The whole-converter transient was costed at 12 minutes.
      - serious on a 2-core machine
      - Budget 22 minutes a run and a short transient.
      - CPU time of one system run and of the whole CI
-     - The 2.54 µs transient took 62.8 and 61.9 CPU-minutes at tt (66.7 and 64.5 at ss, 58.3 and 58.6 at ff), over the 22-minute budget, and the DC sweeps about 6 more. The plan's short transient is already in use, and no shorter one keeps calibration, sine, power-down, wake and ramp.
+     - See the simulation cost row of the second review.
    * - In power-down the sequencer's flops would see the 100 MHz clock.
      - serious
      - A kit AND gate stops the clock to clock_gen and the sequencer while en is low.
      - system bench, pd_current_ua
-     - System bench, schematic: 119 and 126 µA at tt against 2 µA, because Vcal stays above Vtn while the header is open (doc/failures.rst). Listed.
+     - System bench, schematic, signoff run in CI at revision 383a945: 0.60 and 0.59 µA at tt, with every tap and Vcal at vss in power-down.
    * - en falling during calibration left a partly trimmed converter marked valid, and a reset while converting left valid high.
      - serious
      - A calibrated flag cleared by rst_n, level-sensitive start, abort on en falling, valid from the flag and the wake count.
@@ -62,7 +62,7 @@ Findings on the plan
      - serious
      - M1, M2 and M3 are lvt.
      - trim bench range_mv for slice 15 at ss
-     - Range at ss is limited by slice 0, not slice 15 (see the trim rows below).
+     - Trim bench at ss, schematic, signoff run in CI at revision 383a945: comparator 15 reaches 100 mV or more either way, and the smallest reach is comparator 3's downward, 92.97 mV.
 
 Later findings
 --------------
@@ -80,7 +80,7 @@ Later findings
      - serious
      - en low clears the search state, cal, the ladder enable, the wake count and valid asynchronously; only rst_n clears the trims and the calibrated flag.
      - Icarus bench with the clock stopped while en is low, including an aborted calibration; system bench power-down and wake
-     - Icarus bench passes. In the system bench at tt (sample 1, schematic) valid falls 0.36 ns after en and rises 88.6 ns after the wake, on the ninth falling edge. The signoff logic bench with the gated clock is not built yet and is listed as open.
+     - Icarus bench passes. In the system bench at tt (sample 1, schematic, first cut) valid fell 0.36 ns after en and rose 88.6 ns after the wake, on the ninth falling edge. The signoff logic bench with the gated clock is not built yet and is listed as open.
    * - INL and DNL are measured only on the schematic array, so layout coupling that moves a clocked threshold is trimmed in and never seen.
      - serious
      - Once the array is drawn, the calibration transient and the DC sweeps run with the extracted array at every corner, and those figures are labelled extracted.
@@ -88,29 +88,75 @@ Later findings
      - Not built yet; listed as open.
    * - The trim gain differs by 1.6:1 between the lowest and highest slice at one corner, because the shift from M3 follows M2's overdrive at the switching point.
      - serious
-     - None yet. The ladder is graded on slice 8 as a compromise.
-     - trim bench at tt
-     - step_lsb 0.67 and range_mv 73 at tt, both missed and listed.
+     - M3 is 1 µm long and its width is set per slice, 2.0 to 4.1 µm, so that each slice follows its ladder's replica.
+     - trim bench at tt, ss and ff
+     - Met at every corner (first row above).
    * - The replica diode's window does not follow the slices' current from tt to ss cold, so the trim gain falls by about 3.5 at ss.
      - serious
-     - None yet. A ladder current that tracks a replica slice is the candidate.
-     - trim bench at ss
-     - step_lsb 0.32 met, range_mv 29 missed at ss, listed.
+     - Taps 0, 16 and 31 of each ladder are driven by servo loops around twelve replicas of a comparator's first stage.
+     - trim bench at tt, ss and ff; reference bench for start-up and stability
+     - Trim rows met at every corner. Reference bench, signoff run in CI at revision 383a945: start-up error 80 ns after enable 0.00, 0.17 and 0.00 LSB and smallest phase margin 60.8, 70.7 and 51.6 degrees at tt, ss and ff.
    * - The fine reference path is 2.3 kΩ at ss cold against a 1 kΩ budget, because the tap alone is 0.92 kΩ.
      - moderate
-     - Calibration waits two cycles on each tap and resamples it every cycle, so the residual charge-sharing error is mostly a gain error.
-     - system bench at ss
-     - Run at ss, where the limited trim reach dominates (worst code error 4 and 5), so the reference path's share is not yet known.
+     - The fine ladder runs at twice its current and the fine mux is built of native switches, 670 Ω with tap 8 and the sources at ss cold, so calibration waits one cycle on each tap.
+     - benches/blocks/fine_mux_ron.sp and fine_settle.sp at ss; system bench
+     - Within 1 kΩ at ss cold. The system bench at ss still misses its linearity rows for the clocked offsets, so the reference path's share there is not separated.
    * - With near-minimum gates at the taps, the trim mux takes 18 ns at ss cold to settle within 0.1 mV on 5 fF after a select change from code 31 to 16, and the search gives Vcal half a clock (5 ns) before each decision.
      - moderate
-     - None yet. The taps' gates were shrunk so that sixteen muxes do not slow the coarse ladder's settling after enable.
-     - benches/blocks/trim_mux_ron.sp at ss, system bench at ss
-     - 18.1 ns from code 31 to 16 and 13.9 ns back, schematic at ss; listed with main_every_corner.
+     - The trim tree is built of native thick-oxide NMOS switches, 82 devices a mux.
+     - benches/blocks/trim_mux_ron.sp at ss
+     - 2.7 ns at ss cold to within 0.1 mV (schematic), inside the half clock.
    * - The bootstrapped gate reaches vdd plus 0.83 vdd, so three PMOS wells and one cascode junction see up to 2.65 V at ff.
      - moderate
      - None with the kit's devices short of a deep n-well; the oxide itself sees at most about 0.83 vdd.
      - benches/blocks/frontend_tran.sp at ss, tt and ff
      - Recorded, not fixed.
+
+Second review
+-------------
+
+The second review came after the first cut, with the redesign of the trim reference, power-down and wake.
+Its findings and what the runs of this revision showed are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 26 18 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - Code 15 spans comparator 1's negative transition to the msb's, so an offset shared by every slice shrinks it twice, and the first cut missed it at tt.
+     - serious
+     - The clocked decision is held to the dc threshold by presetting every first stage, compensating the sampling switch's charge and reading the early latch through an inverter matched to the msb's gain stage.
+     - System bench prints the widths of codes 15 and 16 from the dc sweep and from the search's bounds, and each slice's clocked offset; decision bench at tt, ss and ff
+     - System bench, signoff run in CI at revision 383a945, samples 1 and 2, schematic: code 15 is tt 0.00 and 0.00, ss 0.00 and 0.00, ff 1.07 and 0.62 LSB wide from the dc sweep and tt 0.00 and 0.00, ss 0.00 and 0.00, ff 0.60 and 0.14 LSB from the search's bounds, so it is missing at tt and ss. Code 16 is tt 0.00 and 0.27, ss 1.09 and 0.84, ff 1.39 and 0.27 LSB from the dc sweep and tt 0.00 and 0.26, ss 1.08 and 0.85, ff 1.33 and 0.25 LSB from the bounds. The slices' clocked offsets reach 17.7 mV at tt, 52.6 mV at ss and 10.6 mV at ff, and the decision bench on nominal devices finds the fine comparators 0.15 to 3.0 mV off at tt and 7 to 30 mV at ss (README, The decision that calibration trims). Not met, listed with inl, dnl and missing_codes.
+   * - The endpoint fit takes comparator 15's residual as gain, so comparator k reads its residual less k/15 of comparator 15's.
+     - serious
+     - Residuals centred on the largest step, steps held near 6.6 mV at the gate.
+     - pytest cases with comparator 14 or comparator 15 one step high (tests/test_measure.py); residuals printed by the system bench
+     - Both cases pass, with −0.408 LSB read at comparator 14 when only comparator 15 is high. In the signoff run in CI at revision 383a945 the largest residual after trim is 1.20 LSB at tt, 3.53 at ss and 0.71 at ff, set by the clocked offsets rather than the steps.
+   * - The charge-sharing gain g measured 0.867 to 0.902, below the 0.94 that the stacks assumed.
+     - serious
+     - Input-referred budgets use the measured g; the system bench prints it beside 0.87, and the trim bench prints the step at the gate and at the input.
+     - System bench fold_gain and fold_gain_budget; trim bench step_lsb and step_input_lsb
+     - System bench, signoff run in CI at revision 383a945: g is tt 0.916 and 0.911, ss 0.949 and 0.944, ff 0.890 and 0.888 against the 0.87 that the stacks assume. Trim bench in the same run: largest fine step 0.463, 0.498 and 0.480 LSB at the gate and 0.509, 0.547 and 0.527 LSB at the input, at tt, ss and ff.
+   * - A clamp that holds the comparator inputs at vss in power-down would short each input source through its bootstrapped switch on every wake.
+     - serious
+     - No clamp. Every M3 is turned off in power-down by taking the coarse ladders' taps to vss, and the inputs float.
+     - System transient measures the vinp and vinn source currents and each sampling switch's gate against its channel over the 10 ns after wake
+     - System bench, signoff run in CI at revision 383a945, every corner and sample: source currents at most 0.59 mA, the input switches' gates at most 1.40 V above their channels, and the calibration switches' gates at least 0.60 V below their channels, over the 10 ns after wake.
+   * - One system run cost 51 to 63 CPU-minutes, and six of them would not fit CI on a 2-core machine.
+     - serious
+     - xtrtol 7, since ngspice lowers trtol to 1 in any deck with XSPICE devices; a 32-sample ramp; one dc sweep a code set; native trim trees with 82 devices a mux; calibration in 108 cycles.
+     - CPU time per system run and in total, printed by CI
+     - In the signoff run in CI at revision 383a945 each system run took 30.2 to 33.7 CPU-minutes (30.2 and 30.3 at tt), of which the transient took 23.2 to 28.1 and the DC sweeps the rest, and the six took 189.1 of the whole CI's 199.2 CPU-minutes, in 35.1 minutes of wall time on 8 cores. A clean-clone CI run of the first cut took 470 CPU-minutes.
+   * - Over 30 mismatch samples at tt the first cut's step varied by 9 to 13% (σ) and the untrimmed threshold by 12.3 to 16.8 mV, against 3% and 12.5 mV.
+     - serious
+     - M3 is 1 µm long, 2.0 to 4.1 µm wide, and runs near its threshold, where it limits the first stage's current.
+     - Trim bench over ten mismatch samples at ss (make trim-samples)
+     - Step spread 1.8 to 4.9% (σ), untrimmed spread 9.1 to 23 mV, largest step 0.572 LSB, smallest reach 73.4 mV, schematic. Both budgets are still missed by about half the comparators (README, Trim reference).
 
 Trim reference
 --------------

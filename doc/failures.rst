@@ -288,3 +288,24 @@ Releasing the preset pulls amp down by about 116 mV at ss in a lone slice, and a
 A dummy of half M6's width on amp, driven by preset_b like M9 on x, moved the clocked decisions at tt from −0.15, −1.48 and −3.00 mV (comparators 1, 8 and 15) to −3.9, −6.2 and −5.0 mV, and a dummy of M6's full width to −11.6, −12.2 and −7.9 mV.
 At ss both left comparator 8's search at −22.9 mV, where it sticks at the same level with either size.
 The kick is therefore not M6's channel charge alone, and the dummy was not kept. The fine slices' clocked offsets stay open with inl, dnl and missing_codes.
+
+The system bench read the wake error at one point of the clock
+--------------------------------------------------------------
+
+The first wake measurement compared each Vcal 100 ns after wake with its value at a clock edge during the sine, and gave 2.77 and 3.47 LSB at tt and 4.42 and 4.59 LSB at ff.
+The two points lay at different phases of the clock, and the slices' kickback moves Vcal by 5 to 40 mV peak to peak within a period, so the figure was mostly that ripple.
+Each Vcal's mean over one clock period with the input at zero, 100 ns after wake against the last period before power-down, gives 0.07 to 0.18 LSB at every corner.
+
+The high ladder's bottom loop was slow at ss cold
+-------------------------------------------------
+
+With 0.4 pF on every loop, the reference bench's error 80 ns after enable was 1.21 LSB at ss against 0.25, and in the system bench comparators 14 and 15 were still 2 mV of Vcal from their calibrated level 100 ns after wake.
+The high ladder's bottom replica holds tap 0 in weak inversion at ss cold, where its loop crossed over at only 1.6 MHz while at tt it crossed at 39 MHz.
+That loop alone now has 0.14 pF, which gives 4.5 MHz at ss and 0.17 LSB at 80 ns, and keeps 52 degrees of phase margin at ff, against 47 degrees with 0.11 pF.
+
+Kickback moves Vcal within every clock period
+---------------------------------------------
+
+The trim mux's output is 10 to 23 kΩ with little more than M3's gate on it, and each first stage's swing couples back through that gate.
+Over the system bench's sine the largest ripple of Vcal within a period was 5 to 13 mV on the fine comparators and 39 mV on the msb at tt, so each threshold moves with the input and with its own decision.
+It is not fixed. A capacitor on each Vcal would hold it, but slows the trim mux's settling within the search's half clock, so the search would need longer trials.

@@ -14,64 +14,188 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
                                     └─[S2]─┴─ bus ──┬─ comparators 1 to 15 (inverter, trim device, gain stage, latch)
  vcm ─[bus reset]───────────────────────────────────┘                         │ dec[15:0]
  vcm ─ fine_ladder (80 units) ─ vref ──> fine_mux 16:1 ──> fine                  v
- vdd ─[header]─ coarse_ladder (32 taps) ─ replica diode ──> 16 × trim_mux 32:1 ──> Vcal[15:0]
+ vcm, vref ─ coarse_ladder (32 taps, 3 replica loops of comparator 8) ──> 12 × trim_mux 32:1 ──> Vcal[15:4]
+ vcm, vref ─ coarse_ladder_low (32 taps, 3 replica loops of comparator 2) ──> 4 × trim_mux 32:1 ──> Vcal[3:0]
  clk ─> clock_gen (phases, stopped while en is low)     sequencer (SystemVerilog) ──> trims, fine select, code, valid
 ```
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the runs named in each table.
-The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws; its DC thresholds are swept on the same converter instance, at the codes that the sequencer left.
+All figures come from the schematic, since no block is drawn yet.
+The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
+The table below is from the signoff run in CI at revision 383a945, with the two samples in each cell.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 29.41, 28.86 dB | 20.84, 18.70 dB | 27.14, 30.03 dB |
-| worst code error, sine and ramp | ≤ 1 code | 2, 2 | 4, 5 | 1, 1 |
-| enable to first valid code | ≤ 2.0 µs | 1.249 µs | 1.249 µs | 1.249 µs |
-| calibration length | 124 cycles | 124 | 124 | 124 |
-| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.07, 1.18 | 2.73, 3.96 | 0.98, 1.08 |
-| DNL after trim | ≤ 0.6 LSB | 1.00, 1.00 | 1.00, 2.93 | 1.00, 1.00 |
-| missing codes after trim | 0 | 1, 1 | 4, 3 | 1, 1 |
-| offset after trim | | 0.73, 1.22 LSB | 2.69, 4.88 LSB | 0.77, 0.34 LSB |
-| gain error after trim | | −0.048, −0.081 | −0.179, −0.326 | −0.051, −0.023 |
-| threshold error 100 ns after wake | ≤ 1 LSB | 3.24, 2.83 LSB | 1.74, 2.04 LSB | 1.74, 1.78 LSB |
-| conversion power, fine ladder off | ≤ 3.0 mW at tt | 0.599, 0.596 mW | 0.313, 0.317 mW | 1.055, 1.052 mW |
-| power-down current | ≤ 2 µA at tt | 119, 126 µA | 45, 49 µA | 229, 226 µA |
-| vcm shift, calibration to conversion | | −0.31, −0.30 mV | −0.45, −0.44 mV | −0.49, −0.49 mV |
-| charge-sharing gain g | | 0.889, 0.890 | 0.902, 0.900 | 0.867, 0.869 |
-| trim step, largest, LSB at the gate | ≤ 0.5 | 0.67 | 0.32 | 1.08 |
-| trim reach from mid code, smallest | ≥ 90 mV | 73 mV | 29 mV | 122 mV |
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 28.61, 31.76 dB | 22.07, 15.48 dB | 33.14, 31.64 dB |
+| worst code error, sine and ramp | ≤ 1 code | 2, 2 | 3, 5 | 1, 1 |
+| enable to first valid code | ≤ 2.0 µs | 1.089, 1.089 µs | 1.089, 1.089 µs | 1.089, 1.089 µs |
+| calibration length |  | 108, 108 cycles | 108, 108 cycles | 108, 108 cycles |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.13, 1.01 | 1.95, 1.68 | 0.70, 0.57 |
+| DNL after trim | ≤ 0.6 LSB | 1.56, 1.41 | 1.89, 1.66 | 0.94, 0.72 |
+| missing codes after trim | 0 | 2, 1 | 3, 1 | 0, 0 |
+| INL before trim, all codes 16 |  | 1.64, 2.80 | 1.83, 3.13 | 1.56, 2.23 |
+| offset after trim |  | 0.10, −0.52 LSB | 1.17, 0.64 LSB | 0.12, 0.09 LSB |
+| gain error after trim |  | −0.006, 0.035 | −0.078, −0.043 | −0.008, −0.006 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 0.13, 0.14 LSB | 0.07, 0.08 LSB | 0.18, 0.17 LSB |
+| threshold error at the first valid decision |  | 0.13, 0.15 LSB | 0.08, 0.07 LSB | 0.19, 0.17 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 0.904, 0.906 mW | 0.463, 0.466 mW | 1.663, 1.657 mW |
+| power-down current | ≤ 2 µA at tt | 0.60, 0.59 µA | 0.53, 0.52 µA | 17.35, 17.11 µA |
+| vcm shift, calibration to conversion |  | −0.33, −0.32 mV | −0.19, −0.06 mV | −0.75, −0.72 mV |
+| charge-sharing gain g (budget 0.87) |  | 0.916, 0.911 | 0.949, 0.944 | 0.890, 0.888 |
+| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 1.07 / 0.60, 0.62 / 0.14 LSB |
+| code 16 width, dc / clocked |  | 0.00 / 0.00, 0.27 / 0.26 LSB | 1.09 / 1.08, 0.84 / 0.85 LSB | 1.39 / 1.33, 0.27 / 0.25 LSB |
+| CPU time of the run |  | 30.2, 30.3 min | 33.7, 32.9 min | 30.4, 31.5 min |
 
-The trim rows come from the trim bench on nominal devices.
 Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet.
-At 27 C the drift bench, which calibrates by a DC search on nominal devices, gives INL 0.33 LSB and DNL 0.51 LSB at tt, and 1.50 LSB of INL at 85 C with the same codes (stretch row, limit 0.8 LSB).
-One system run takes about 63 CPU-minutes of transient at tt (62.8 and 61.9 minutes for the two samples) and about 6 minutes of DC sweeps.
+The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
+In the same run the drift bench, which calibrates by a DC search on nominal devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
 Every unmet row and the reason for it is in signoff/pending.
 
-Comparator thresholds at the gate relative to vcm, from the system bench at tt, mismatch sample 1 (mV):
+Comparator thresholds at the gate relative to vcm, from the system bench at tt, mismatch sample 1, in the same run (mV).
+The residual is the DC threshold after trim less its ideal level, in LSB at the converter input.
 
-| Slice | Target | Before trim (code 16) | Trim code | After trim |
+| Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim |
 |---|---|---|---|---|
-| 0 | −3.1 | −16.0 | 15 | −11.5 |
-| 1 | 11.1 | 8.5 | 17 | 3.4 |
-| 2 | 25.0 | 12.4 | 16 | 12.4 |
-| 3 | 38.9 | 80.8 | 23 | 29.4 |
-| 4 | 52.8 | 57.9 | 20 | 38.8 |
-| 5 | 66.7 | 77.4 | 19 | 53.1 |
-| 6 | 80.6 | 98.6 | 19 | 70.9 |
-| 7 | 94.5 | 115.6 | 20 | 83.8 |
-| 8 | 108.4 | 98.6 | 16 | 98.6 |
-| 9 | 122.3 | 154.3 | 21 | 111.3 |
-| 10 | 136.2 | 163.3 | 20 | 122.5 |
-| 11 | 150.1 | 160.8 | 18 | 140.1 |
-| 12 | 163.9 | 181.5 | 19 | 150.1 |
-| 13 | 177.8 | 205.8 | 20 | 170.0 |
-| 14 | 191.7 | 237.9 | 20 | 188.4 |
-| 15 | 205.6 | 245.4 | 20 | 198.3 |
+| msb | 4.9 | 17 | −2.1 | −0.13 LSB |
+| 1 | 31.3 | 21 | −2.8 | −1.20 LSB |
+| 2 | 28.0 | 18 | 14.3 | −1.00 LSB |
+| 3 | 57.9 | 20 | 31.3 | −0.81 LSB |
+| 4 | 53.8 | 14 | 67.7 | +0.73 LSB |
+| 5 | 82.8 | 16 | 82.8 | +0.79 LSB |
+| 6 | 101.2 | 17 | 93.8 | +0.55 LSB |
+| 7 | 119.0 | 18 | 104.2 | +0.28 LSB |
+| 8 | 140.8 | 19 | 119.8 | +0.38 LSB |
+| 9 | 153.8 | 20 | 124.8 | −0.28 LSB |
+| 10 | 166.2 | 18 | 151.4 | +0.58 LSB |
+| 11 | 211.0 | 23 | 158.3 | +0.07 LSB |
+| 12 | 165.5 | 15 | 172.1 | +0.03 LSB |
+| 13 | 208.2 | 18 | 192.9 | +0.48 LSB |
+| 14 | 229.1 | 19 | 205.9 | +0.40 LSB |
+| 15 | 228.6 | 18 | 213.2 | −0.10 LSB |
 
-The targets are one fine unit below the ideal levels, scaled by the measured g for the fine slices.
-These are DC thresholds.
-The search trims the clocked decision, which lies about 10 mV above the DC threshold, so every slice ends below its target by about that much.
+The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, which the bench prints for every slice and which reaches 17.7 mV at tt and 52.6 mV at ss in this run.
+That offset, not the trim, is what still limits INL and DNL (see The decision that calibration trims).
+
+## Trim reference
+
+Every comparator's trim device M3 takes its gate voltage from a 32:1 mux of native switches on one of two coarse ladders.
+Each ladder is a graded res_high_po string whose taps 0, 16 and 31 are driven by three servo loops.
+A loop holds twelve copies of one comparator's first stage with its input at a reference level and its trim device on the tap, and a follower from the replica's output drives that tap until the replica's output sits at its own switching point.
+The replica's threshold is then the reference level, so the window moves with process, supply and temperature exactly as that comparator does, and the steps between the pins follow the grading.
+The references are a string of 6.25 mV units from vcm to vref, which the bench supplies, and for the low ladder a return string below vcm that carries the same current, so the vcm pin carries under 1 µA.
+
+| Ladder | Replica | Serves | Code 0 | Code 16 | Code 31 |
+|---|---|---|---|---|---|
+| coarse_ladder | comparator 8 | comparators 4 to 15 | vcm + 212.5 mV | vcm + 106.25 mV | vcm + 6.25 mV |
+| coarse_ladder_low | comparator 2 | msb, comparators 1 to 3 | vcm + 131.25 mV | vcm + 25 mV | vcm − 75 mV |
+
+The msb and comparators 1 to 3 have their own ladder because their thresholds near vcm drift away from comparator 8's over the corners, by up to 89 mV at ss.
+The middle pin removes the window's curvature, which rises with the code at ss cold and falls with it at ff.
+Each loop's output carries a MIM capacitor for its dominant pole, 0.4 pF in five loops and 0.14 pF in the high ladder's bottom loop, whose replica sits at tap 0 in weak inversion at ss cold and with 0.4 pF crossed over at only 1.6 MHz there.
+The reference bench, with the loops opened one at a time at the follower's gate, gives the smallest phase margin of the six loops as 60.8, 70.7 and 51.6 degrees at tt, ss and ff (signoff run in CI at revision 383a945, schematic).
+
+Each comparator's PMOS length sets its threshold at mid code, and its M3 width sets its trim gain so that it follows its ladder's replica.
+M3 keeps M2's device type but departs from M2's size, at 1 µm long against 0.3 µm and 2.0 to 4.1 µm wide against 0.5 µm.
+The window lies near M3's threshold (0.45 to 0.58 V of Vcal), where M3 limits the first stage's current, so the trim acts as a current limit rather than a resistor and a Vcal step moves the threshold almost linearly.
+At 1 µm the device's area is 2 to 4 µm², which held the spread of the step to 1.8 to 4.9% (σ) over ten mismatch samples at ss, against 9 to 13% over 30 samples at tt in the first cut, whose M3 copied M2 at 0.5 by 0.3 µm and ran down to 80 mV of overdrive.
+The msb is four fingers of a fine comparator's devices, so that every device stays in the same model bin.
+
+Trim figures on nominal devices, from the trim bench in the signoff run in CI at revision 383a945 (schematic), the same bench that `make trim CORNER=tt|ss|ff` runs:
+
+| Corner | Largest step, at the gate | Largest fine step, at the input | Smallest reach from mid code |
+|---|---|---|---|
+| tt | 0.463 LSB | 0.509 LSB | 96.75 mV |
+| ss | 0.498 LSB | 0.547 LSB | 92.97 mV |
+| ff | 0.480 LSB | 0.527 LSB | 98.71 mV |
+
+The input-referred step divides by a charge-sharing gain of 0.91, so a step of 0.46 to 0.50 LSB at the gate is 0.51 to 0.55 LSB at the converter input, above the 0.47 LSB that the linearity stacks allow.
+
+At the crossings of the specification's ranges (`make -j4 crossings`, schematic) two rows miss, both on the msb.
+
+| Crossing | Largest step | Smallest reach | Limited by |
+|---|---|---|---|
+| ff, 1.71 V | 0.472 LSB | 85.74 mV | msb, reach below mid code |
+| ss, 1.89 V | 0.526 LSB | 96.04 mV | msb, step 8.22 mV |
+| tt, −40 C | 0.483 LSB | 96.49 mV | |
+| tt, 85 C | 0.470 LSB | 97.21 mV | |
+
+Over ten mismatch samples at ss (`make trim-samples`, schematic) the untrimmed threshold at mid code spreads by 9.1 to 23 mV (σ) per comparator against a budget of 12.5 mV, the mean step's spread is 1.8 to 4.9% against 3%, the largest step is 0.572 LSB and the smallest reach 73.4 mV, so all three budgets are missed by some comparators.
+Thresholds are at the gate relative to vcm, and σ is taken over the ten samples.
+
+| Comparator | Mid-code threshold, mean | Untrimmed σ | Mean step | Step σ | Largest step | Smallest reach |
+|---|---|---|---|---|---|---|
+| msb | 26.88 mV | 12.86 mV | 6.558 mV | 1.84% | 8.327 mV | 77.91 mV |
+| 1 | 24.16 mV | 18.22 mV | 6.354 mV | 2.68% | 7.955 mV | 74.53 mV |
+| 2 | 36.61 mV | 15.67 mV | 6.165 mV | 2.50% | 8.056 mV | 73.44 mV |
+| 3 | 35.59 mV | 14.73 mV | 6.116 mV | 1.83% | 8.026 mV | 74.08 mV |
+| 4 | 94.22 mV | 18.76 mV | 6.844 mV | 4.24% | 8.439 mV | 90.12 mV |
+| 5 | 97.08 mV | 9.10 mV | 6.780 mV | 2.68% | 8.365 mV | 93.50 mV |
+| 6 | 98.65 mV | 16.76 mV | 6.654 mV | 2.89% | 8.140 mV | 92.38 mV |
+| 7 | 113.32 mV | 10.63 mV | 6.564 mV | 3.22% | 7.891 mV | 90.81 mV |
+| 8 | 116.78 mV | 14.87 mV | 6.355 mV | 4.86% | 7.915 mV | 84.44 mV |
+| 9 | 116.91 mV | 13.69 mV | 6.556 mV | 4.11% | 8.438 mV | 87.45 mV |
+| 10 | 143.31 mV | 23.01 mV | 6.741 mV | 3.57% | 8.283 mV | 91.08 mV |
+| 11 | 149.80 mV | 10.41 mV | 6.834 mV | 3.18% | 8.347 mV | 94.27 mV |
+| 12 | 173.58 mV | 18.02 mV | 6.878 mV | 2.95% | 8.360 mV | 95.91 mV |
+| 13 | 192.66 mV | 21.87 mV | 7.033 mV | 4.09% | 8.713 mV | 95.03 mV |
+| 14 | 201.37 mV | 22.23 mV | 7.082 mV | 3.34% | 8.810 mV | 96.42 mV |
+| 15 | 221.26 mV | 20.55 mV | 7.167 mV | 3.31% | 8.933 mV | 98.32 mV |
+
+## Power-down and wake
+
+When en falls the clock to the array and the sequencer stops low, both ladders' dividers, followers and replicas switch off, and every tap falls to vss through the sink resistors, which turns every M3 off.
+No comparator then conducts, whatever level its input holds.
+
+| Node | Level in sleep |
+|---|---|
+| coarse ladder taps and every Vcal | vss |
+| replica outputs | vref, parked there so that the loops wake close to their operating point |
+| reference strings | vcm, with no current |
+| fine ladder and its return string | off, taps at vcm |
+| bus, Cs1 and Cs2 | floating at their last sampled level, since every sampling, fold and reset switch is open |
+| each comparator's first-stage output | vdd, so its gain stage and latch draw no current |
+
+The reference bench wakes both ladders, the sixteen trim muxes at fixed codes and the slices from the power-down operating point, where the taps are at vss as after a long sleep.
+Its largest threshold error 80 ns after enable, at the first valid decision, is 0.00, 0.17 and 0.00 LSB at tt, ss and ff, and 100 ns after enable 0.00, 0.09 and 0.00 LSB (signoff run in CI at revision 383a945, schematic).
+
+The system bench takes the wake error from each Vcal's mean over the clock period that ends 100 ns after en rises, against its mean over the last period before en fell, both with the input at zero, and refers the difference to the input through each slice's trim slope.
+A single point in time will not do, because every slice's kickback moves its Vcal within a period, and a point read at another phase of the clock gives that ripple as error.
+In the signoff run in CI at revision 383a945 it gives tt 0.13, 0.14; ss 0.07, 0.08; ff 0.18, 0.17 LSB (schematic, samples 1 and 2), and at the first valid decision, from the period that ends 85 ns after en, tt 0.13, 0.15; ss 0.08, 0.07; ff 0.19, 0.17 LSB.
+
+## The decision that calibration trims
+
+The search trims the decision that each comparator latches on the clocked path, while INL and DNL come from dc thresholds, so the two must agree.
+Each fine comparator's first-stage output is preset to its gain stage's switching point by a small switch from phi_m until a buffer delay after the fold, and the msb's from a buffer delay after its latch captures until the sampling instant, so that no decision starts from the level the bus reset left.
+The bootstrapped sampling switch's turn-off charge on Cs1 is cancelled by a 6 fF capacitor that a follower of the switch's own device type steps once the switch has opened.
+
+The early msb latch reads amp0 through an inverter of the msb's gain stage sizes, which switches where amp0 is held, so that it resolves 0.7 ns after sampling.
+
+The clocked decision less the dc threshold, in mV at the gate, from `make decision CORNER=tt|ss|ff` at this revision with every Vcal at mid code (nominal devices, schematic):
+
+| Comparator | tt | ss | ff |
+|---|---|---|---|
+| msb | −0.99 | −0.00 | −0.49 |
+| early msb latch, 0.7 ns after sampling | +0.66 | +0.33 | +1.33 |
+| 1 | −0.15 | +12.06 | +4.97 |
+| 8 | −1.48 | +30.33 | +4.69 |
+| 15 | −3.00 | +7.03 | +1.91 |
+
+The msb at ss and ff and the early latch at tt and ss meet the 0.75 mV that the linearity stacks allow, and the fine comparators miss it at every corner.
+A fine comparator's preset parks its gain stage at that stage's own switching point, while its output latch decides at another, about 0.73 V at ss against 0.68 V.
+Releasing the preset also pulls amp down by about 116 mV at ss in a lone slice, and the gain stage, slow at ss cold, has not recovered 3 ns later.
+With mismatch the gap between the two switching points varies from slice to slice, so the system bench finds each slice's clocked offset spread over several millivolts at tt and tens of millivolts at ss.
+A second gain inverter and a dummy on amp were tried and did not help (doc/failures.rst).
+The decision bench holds every Vcal with an ideal source, but in the converter Vcal is the trim mux's output, 10 to 23 kΩ with little more than M3's gate on it, and each first stage's swing couples back through M3's gate.
+Over the sine record of the signoff run in CI at revision 383a945 the largest peak-to-peak ripple of Vcal within one clock period is 5 to 13 mV on the fine comparators and 39 mV on the msb at tt (sample 1), and 9 to 16 mV and 42 mV at ff (sample 1), and that ripple changes each threshold with the input.
+The clocked offset stays open with inl, dnl and missing_codes.
+
+## Simulation cost
+
+One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
+ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
+In the signoff run in CI at revision 383a945 each system run took 30.2 to 33.7 CPU-minutes (30.2 and 30.3 at tt), of which the transient took 23.2 to 28.1 and the DC sweeps the rest, and the six took 189.1 of the whole CI's 199.2 CPU-minutes, in 35.1 minutes of wall time on 8 cores.
+A clean-clone CI run of the first cut took 470 CPU-minutes.
 
 ## Use
 
@@ -81,6 +205,16 @@ Two commands do all of the set-up and work, from a clone:
 |---|---|
 | `make system` | builds the netlists and the cosimulation library, then runs the whole-converter bench at tt (both mismatch samples) through `signoff sim` |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+
+These run outside CI:
+
+| Command | What it does |
+|---|---|
+| `make trim CORNER=tt` | the trim bench at one corner |
+| `make -j4 crossings` | the trim bench at ff and 1.71 V, ss and 1.89 V, tt and −40 C, tt and 85 C |
+| `make trim-samples` | the trim bench over ten mismatch samples at ss |
+| `make decision CORNER=tt` | each comparator's clocked decision against its dc threshold |
+| `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list of open items in signoff/pending.
@@ -95,7 +229,7 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNO
 | vref | analog input | vcm + 0.25 V, fine ladder top |
 | clk | input | 100 MHz, 50% duty |
 | rst_n | input | clears the trims, so the next enable calibrates |
-| en | input | 1 converts, 0 powers down with the trims kept; changes while clk is low |
+| en | input | 1 converts, 0 powers down with the trims kept, changing while clk is low |
 | code0 to code4 | output | offset binary, changes after the falling edge of clk |
 | valid | output | the code is a conversion of a calibrated converter |
 
@@ -103,10 +237,10 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNO
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: cmp_slice, fine_ladder, fine_mux, coarse_ladder, trim_mux, clock_gen |
+| xschem | leaf cells: cmp_slice, fine_ladder, fine_mux, coarse_ladder and coarse_ladder_low (drawn by coarse_ladder.py), trim_mux, clock_gen |
 | spice | cmp_array, its sampling and fold switches (frontend.spice) and the top level gumflash |
 | rtl | the sequencer and its cosimulation wrapper |
-| gumflash | the benches' Python: measurement code, the system, trim and drift benches |
+| gumflash | the benches' Python: measurement code, the system, trim, reference, drift and decision benches |
 | benches/blocks | block check decks (on-resistance, ladder taps, clock phases) |
 | signoff | the configuration, the locked limits and the list of open items |
 | doc | design review, design failures |
