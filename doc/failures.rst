@@ -32,7 +32,7 @@ A leaf netlisted as the top cell with ``top_is_subckt`` has no parameters on its
 The netlisting rule now appends the parameters of the cell's symbol template (xschem/subckt_parameters.py).
 
 DC threshold sweeps were too slow with the trim muxes in the circuit
----------------------------------------------------------------------
+--------------------------------------------------------------------
 
 One DC sweep of the array with its sixteen trim muxes took several minutes, and an operating point of the coarse ladder with the muxes about a minute, because Newton iterations start over on thousands of mostly idle devices.
 Vcal is now taken once for every code from an operating point of the ladder loaded by one trim mux per code, and each slice, on its own input behind an offset source, is swept over 40 mV around the threshold that the sweep before it found.
@@ -148,7 +148,7 @@ Their thresholds lie near vcm, where the first stage's balance moves differently
 They now trim on a second ladder pinned by a replica of slice 2, with references that run below vcm on a return string.
 
 Two pins left a curvature that changes sign over the corners
------------------------------------------------------------
+------------------------------------------------------------
 
 With the ladder pinned only at its ends, the steps rose with the code at ss cold, where the trim device runs near weak inversion, and fell with it at ff, where it runs in strong inversion, so no grading suited both.
 A third replica loop now pins the middle code as well, which leaves each half with about a quarter of the curvature.
@@ -260,7 +260,7 @@ A capacitor stepped to vdd injects a charge that follows vdd, while the bootstra
 The 6 fF capacitor is now stepped by an nfet_01v8 follower of the switch's own type, which leaves −0.2 to −1.0 mV.
 
 The preset leaves each fine slice at its gain stage's switching point, not its latch's
--------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------------
 
 The preset sets each gain stage's output to that stage's own switching point, while the output latch decides at its input's switching point.
 At ss, comparator 8's gain stage moved its output from 0.52 to only 0.88 V in 3 ns with 16 mV of overdrive, and the latch read the wrong side, so the clocked decision lies 12 mV above the dc threshold there.
@@ -293,7 +293,7 @@ The system bench read the wake error at one point of the clock
 --------------------------------------------------------------
 
 The first wake measurement compared each Vcal 100 ns after wake with its value at a clock edge during the sine, and gave 2.77 and 3.47 LSB at tt and 4.42 and 4.59 LSB at ff.
-The two points lay at different phases of the clock, and the slices' kickback moves Vcal by 5 to 40 mV peak to peak within a period, so the figure was mostly that ripple.
+The two points lay at different phases of the clock, and the slices' kickback moves Vcal by 5 to 43 mV peak to peak within a period, so the figure was mostly that ripple.
 Each Vcal's mean over one clock period with the input at zero, 100 ns after wake against the last period before power-down, gives 0.07 to 0.18 LSB at every corner.
 
 The high ladder's bottom loop was slow at ss cold
