@@ -301,8 +301,9 @@ def main():
         return measure.window_mean(times, columns[f"xdut.vcal{k}"], end - PERIOD, end)
 
     # the code that valid first marks is decided 80 to 85 ns after en
+    calibrated = [period_mean(k, POWERDOWN) for k in range(16)]
     for name, moment in (("wake_error_lsb", WAKE + 100e-9), ("wake_first_valid_lsb", WAKE + 85e-9)):
-        shift = [abs((period_mean(k, moment) - period_mean(k, POWERDOWN)) * slopes[k]) for k in range(16)]
+        shift = [abs((period_mean(k, moment) - calibrated[k]) * slopes[k]) for k in range(16)]
         referred = [shift[k] / (measure.LSB / 2) / (gain if k else 1) for k in range(16)]
         print(f"{name} = {max(referred):.4f}")
 

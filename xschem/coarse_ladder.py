@@ -23,13 +23,16 @@ END_UM = 1.284
 # 6.25 mV units above vcm (d) or below it (r), 16 and 15 codes apart. The last
 # figure of each pin is the side of its loop's MIM capacitor in um. The low ladder serves the msb and
 # comparators 1 to 3, whose thresholds near vcm drift away from slice 8's over
-# the corners.
+# the corners. The high ladder's bottom replica sits at t0, in weak inversion at
+# ss cold, where its loop crossed over at 1.6 MHz with 0.4 pF; 0.14 pF keeps
+# 52 degrees at ff.
 LADDERS = {
     "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0, "weights": HIGH_WEIGHTS,
                       "pins": (("b", "t0", "d34", 8), ("m", "t16", "d17", 14), ("t", "t31", "d1", 14))},
     "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 12, "weights": LOW_WEIGHTS,
                           "pins": (("b", "t0", "d21", 14), ("m", "t16", "d4", 14), ("t", "t31", "r12", 14))},
 }
+CAPACITOR_NOTES = {14: "0.4 pF, dominant pole", 8: "0.14 pF, slow replica at ss cold"}
 
 MOS_AREAS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,13 +145,7 @@ def schematic(ladder):
             sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", w3, 1.0, f"s_{end}", tap, "vss", "vss")
         sheet.mos(x0 + 400, -1000, f"MF{end.upper()}", "nfet_01v8_lvt", 30, 0.15, "vf", out, tap, "vss",
                   "follower, 1/gm well below the ladder")
-        if size == 14:
-            note = "0.4 pF, dominant pole"
-        else:
-            # This loop's replica sits at t0, in weak inversion at ss cold, where its
-            # crossover with 0.4 pF was 1.6 MHz; 0.14 pF keeps 52 degrees at ff.
-            note = "0.14 pF, slow replica at ss cold"
-        sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, size, note)
+        sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, size, CAPACITOR_NOTES[size])
         sheet.mos(x0 + 400, -600, f"MZ{end.upper()}", "pfet_01v8_lvt", 0.42, 0.35, out, "on", "vref", "vdd",
                   "parks the loop near its level in power-down")
 
