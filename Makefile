@@ -4,10 +4,11 @@ CORNER ?= tt
 
 include xschem/Makefile.netlist
 include rtl/Makefile.cosim
+include layout/Makefile.layout
 
 .PHONY: all system trim drift decision crossings crossing-ff-1v71 crossing-ss-1v89 crossing-tt-cold crossing-tt-hot \
   trim-samples test pytest signoff
-all: build/python.stamp netlists cosim
+all: build/python.stamp netlists cosim layout
 
 build/python.stamp: requirements.txt
 	python3 -m pip install -q -r requirements.txt

@@ -309,3 +309,26 @@ Kickback moves Vcal within every clock period
 The trim mux's output is 10 to 23 kΩ with little more than M3's gate on it, and each first stage's swing couples back through that gate.
 Over the system bench's sine the largest ripple of Vcal within a period was 5 to 13 mV on the fine comparators and 39 mV on the msb at tt, so each threshold moves with the input and with its own decision.
 It is not fixed. A capacitor on each Vcal would hold it, but slows the trim mux's settling within the search's half clock, so the search would need longer trials.
+
+DC thresholds of the whole array did not converge quickly
+---------------------------------------------------------
+
+The trim bench was to take its 32 codes from the extracted array rather than from lone slices.
+A servo that held one selected slice's amp output at vdd/2 on the shared bus took 187 s for the sixteen slices of one code at tt, and eight of its sixteen operating points failed.
+A dc sweep of the bus with the latches' clocks low took 260 Newton iterations a point at tt, because each latch's master follows an amp output through its transition, and at ss cold one sweep ran past ten minutes. With phi_l and phi_m high the masters hold, and the same sweep at ss cold took 1244 iterations for its 250 points.
+The array bench uses that sweep, once, at mid code. Thirty-two such sweeps in every trim run would cost more than the CI's budget, so the trim bench still measures lone schematic slices. Capacitance-only extraction does not move a DC threshold, but the extracted devices carry their own mismatch draws, which the trim bench does not see.
+
+The drawn fold selects are too slow for the preset release
+----------------------------------------------------------
+
+On the extracted array the system bench at tt, run outside CI, gave SNDR 22.95 and 19.68 dB, a worst code error of 3 and 4, INL 3.69 and 3.05 LSB, and clocked offsets that grew from about −10 mV on comparator 1 to 33 and 44 mV on comparator 15, with the msb's at 46 and 40 mV.
+The decision bench on the same extraction, with nominal devices and ideal Vcal, put comparators 8 and 15 at +22.8 mV and beyond +29.5 mV, where the schematic gave −1.5 and −3.0 mV.
+The fold and preset logic stands beside the msb, so that amp0 stays short, and s1, s1b, s2 and s2b run about 90 µm to the fold switches with 16 to 22 fF each on minimum gates. With those four nets' wire capacitance removed from the extraction, the same bench gave +2.6 and +4.0 mV, and with the preset's removed it did not improve. The fold therefore lags the fine comparators' preset release, and each comparator resolves from a bus that has not finished sharing, by more the higher its level.
+The fix is to put the fold gates beside the fold switches, or to drive the selects harder, and the system bench stays on the schematic array until then.
+The same run showed 3.1 fF from phi_l onto vcal0 through the dummy's vcal track, 140 µm of met3 beside the clock rail. That track now runs on met4 6 µm above the row, and the run has not been repeated since.
+
+The array bench's sweep stalls at tt and −40 C on one sample
+------------------------------------------------------------
+
+At the crossing runs outside CI the array bench met its row at ff and 1.71 V (63.21 and 70.65 mV), ss and 1.89 V (39.45 and 42.08 mV) and tt and 85 C (39.56 and 40.57 mV), and at tt and −40 C sample 1 gave 44.93 mV.
+Sample 2's sweep at tt and −40 C ran past signoff's ten minutes twice, once on a machine loaded by CI and once alone, while the same sweep at ss and −40 C finishes in under a minute. Its cause is not found yet.

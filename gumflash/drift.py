@@ -6,9 +6,13 @@ UNIT = 0.003125
 HOT = 85
 
 
-def targets(vcm):
-    """Calibration targets at the gate: one fine unit below each ideal level, the msb's below vcm."""
-    return vcm + np.array([-UNIT] + [(5 * k - 1) * UNIT for k in range(1, array_dc.SLICES)])
+def targets(vcm, gain=1.0):
+    """Calibration targets at the gate: one fine unit below each ideal level, the msb's below vcm.
+
+    The fine comparators' targets reach their gates through the charge-sharing gain,
+    the msb's does not.
+    """
+    return vcm + np.array([-UNIT] + [gain * (5 * k - 1) * UNIT for k in range(1, array_dc.SLICES)])
 
 
 def linearity(levels, vcm):

@@ -51,9 +51,14 @@ def corner():
 
 
 def preamble(run, temp=None):
-    """Model, cell and level lines shared by every deck."""
-    lines = [".option klu", f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"',
-             f'.include "{ROOT}/spice/cmp_array.spice"', f'.include "{ROOT}/spice/gumflash.spice"']
+    """Model, cell and level lines shared by every deck.
+
+    The levels above the leaf cells come from spice/, unless the run names its own
+    files to include after the netlist.
+    """
+    includes = run.get("includes", (ROOT / "spice/cmp_array.spice", ROOT / "spice/gumflash.spice"))
+    lines = [".option klu", f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"']
+    lines += [f'.include "{path}"' for path in includes]
     if temp is not None:
         lines.append(f".temp {temp}")
     return lines

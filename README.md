@@ -21,9 +21,9 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet.
+All figures in this section come from the schematic. The comparator array is drawn and signed off on its own (see Comparator array layout), but the system bench stays on its schematic until the drawn fold selects are mended.
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
-The table below is from the signoff run in CI at revision 383a945, with the two samples in each cell.
+The table below is from the signoff run in CI at revision 383a945, with the two samples in each cell. The clean-clone CI run at revision 330a291, which changed no simulated circuit, printed the same system figures.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -76,6 +76,28 @@ The residual is the DC threshold after trim less its ideal level, in LSB at the 
 
 The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, which the bench prints for every slice and which reaches 17.7 mV at tt and 52.6 mV at ss in this run.
 That offset, not the trim, is what still limits INL and DNL (see The decision that calibration trims).
+
+## Comparator array layout
+
+The comparator array is drawn in Magic by layout/cmp_array.tcl from the kit's devices and standard cells. It sources one script a block, cmp_slice.tcl for the comparators and the row's end cells, frontend.tcl for the sampling, fold and reset switches, fold_logic.tcl for the early msb latch with the fold and preset logic, and draw.tcl for the rectangles and contacts that all of them paint. The comparators' sizes are read from spice/cmp_array.spice, so the drawing cannot drift from the schematic. The ladders, muxes and clock generator stay schematic. `make layout` writes build/layout/cmp_array.gds and the array's schematic for LVS, and doc/layout_plot.py draws doc/cmp_array_layout.png from that GDS with KLayout.
+
+![comparator array](doc/cmp_array_layout.png)
+
+The comparators stand in one row at the top, in one orientation: the msb, an end cell, comparators 1 to 15 at a pitch of 7.82 µm, an end cell and the msb's dummy. The end cells hold dummy copies of a fine comparator's M1, M2 and M3 with every terminal on its rail, so that comparators 1 and 15 see the same neighbours as the others. The msb and its dummy, four fingers of each device and 13.34 µm wide, stand 1.5 µm from the end cells, where the preset rail changes from the msb's to the fine comparators'. In every comparator M2 and M3 sit side by side in the same orientation with their diffusions' tops aligned, the input devices at the bottom of the cell and the latch at the top, so that the bus enters at the bottom and Vcal, the decision and the clocks stay at the top. Vcal and the decision leave each comparator upward on met2 to the array's top edge, and the dummy's Vcal, which is the msb's, crosses the row on met4 6 µm above it, away from the clock rail.
+
+The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. The phases of the sampling switches come in on met4 along the bottom edge, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom.
+
+The array is 12947 µm² with 1208 fF of extracted wiring capacitance, and has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| untrimmed threshold error, limit 90 mV | 41.15, 42.57 mV | 45.05, 46.16 mV | 65.94, 73.69 mV |
+| bus capacitance, switches open | 105.4, 104.8 fF | 97.1, 97.0 fF | 108.2, 107.5 fF |
+| charge-sharing gain from the extracted capacitances | 0.913, 0.914 | 0.927, 0.927 | 0.902, 0.902 |
+
+The figures are from `signoff run signoff/cmp_array.toml` on the extracted array, with the two mismatch samples in each cell. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
+
+The system bench on the extracted array, run once at tt outside CI on the layout before the dummy's Vcal moved to met4, gave SNDR 22.95 and 19.68 dB, against 28.61 and 31.76 dB on the schematic, and clocked offsets that grow with the comparator's level to about 40 mV. The fold selects run about 90 µm from the logic beside the msb to the fold switches, with 16 to 22 fF each on minimum gates, so the fold lags the fine comparators' preset release. The cause and the figures are in doc/failures.rst, and the part stays open in signoff/pending (extracted_calibration). The trim bench also still measures lone schematic slices (trim_extracted), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
 
 ## Trim reference
 
@@ -196,6 +218,7 @@ One system run is a 2.08 µs transient of the whole converter (calibration, a 32
 ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
 In the signoff run in CI at revision 383a945 each system run took 30.2 to 33.7 CPU-minutes (30.2 and 30.3 at tt), of which the transient took 23.2 to 28.1 and the DC sweeps the rest, and the six took 189.1 of the whole CI's 199.2 CPU-minutes, in 35.1 minutes of wall time on 8 cores.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
+The clean-clone CI run at revision 330a291 printed the same figures but took 345.3 CPU-minutes in all, in 62.2 minutes of wall time. Its system runs took 47.5 to 52.4 CPU-minutes each, with 37.5 to 39.8 of transient, and the array's configuration took 25.1. The decks were the same, so the machine ran about 1.5 times slower than in the run at 383a945. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one, so the extraction will add about 3% when the system bench moves to it. At the speed of the run at 383a945 this CI would take about 216 CPU-minutes, within the budget of 240. At this run's speed it does not fit.
 
 ## Use
 
@@ -215,8 +238,10 @@ These run outside CI:
 | `make trim-samples` | the trim bench over ten mismatch samples at ss |
 | `make decision CORNER=tt` | each comparator's clocked decision against its dc threshold |
 | `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
+| `make layout` | draws the comparator array in Magic into build/layout/cmp_array.gds, with its schematic for LVS |
+| `$PYTHON_EXE doc/layout_plot.py build/layout/cmp_array.gds doc/cmp_array_layout.png` | draws the layout's picture with KLayout's Python |
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list of open items in signoff/pending.
 
 ## Ports
@@ -239,9 +264,10 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNO
 |---|---|
 | xschem | leaf cells: cmp_slice, fine_ladder, fine_mux, coarse_ladder and coarse_ladder_low (drawn by coarse_ladder.py), trim_mux, clock_gen |
 | spice | cmp_array, its sampling and fold switches (frontend.spice) and the top level gumflash |
+| layout | the comparator array in Magic Tcl, one script a block |
 | rtl | the sequencer and its cosimulation wrapper |
 | gumflash | the benches' Python: measurement code, the system, trim, reference, drift and decision benches |
 | benches/blocks | block check decks (on-resistance, ladder taps, clock phases) |
 | signoff | the configuration, the locked limits and the list of open items |
-| doc | design review, design failures |
+| doc | design review, design failures, the layout picture and the scripts that draw the pictures |
 | tests | pytest, own test cases and planted faults |
