@@ -1,5 +1,6 @@
 import argparse
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -19,6 +20,7 @@ DECISIONS = 12
 # previous block's level would otherwise decide the first step
 BLOCK = DECISIONS + 1
 GAIN_GUESS = 0.89
+ARRAY = spice.ROOT / "spice/cmp_array.spice"
 
 
 def trim_levels(corner, folder):
@@ -34,14 +36,14 @@ def trim_levels(corner, folder):
     return array_dc.trim_levels(run)
 
 
-def circuit(corner, vcal, msb_vcal, clock):
+def circuit(corner, vcal, msb_vcal, clock, array=ARRAY):
     """Clock generator and comparator array in calibration mode, each Vcal held at its ladder's level, vcal[ladder]."""
     vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     build = spice.ROOT / "build/xschem"
     lines = [".option klu", *spice.header(corner), f'.include "{build}/cmp_slice.spice"',
              f'.include "{build}/clock_gen.spice"', f'.include "{spice.KIT_CELLS}"',
-             f'.include "{spice.ROOT}/spice/cmp_array.spice"']
+             f'.include "{array}"']
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
               f"vcm_source vcm_s 0 {vcm}", "rvcm vcm_s vcm 50",
               f"vinp_source vinp_s 0 {vcm}", "rvinp vinp_s vinp 50",
@@ -141,10 +143,10 @@ def msb_trim(vcal, low, targets):
     return pwl(points)
 
 
-def tran_deck(corner, vcal, low, centres):
+def tran_deck(corner, vcal, low, centres, array=ARRAY):
     vdd = spice.CORNERS[corner]["vdd"]
     clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n {PERIOD:.3e})"
-    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal[1], low, centres), clock)
+    lines = ["* clocked decisions"] + circuit(corner, vcal, msb_trim(vcal[1], low, centres), clock, array)
     lines += search_sources(centres, vdd)
     count = len(centres) * BLOCK
     first = -len(GAIN_LEVELS[1:])
@@ -198,6 +200,8 @@ def main():
     parser.add_argument("--vcal", type=float, help="Vcal of every slice; mid code of its coarse ladder if absent")
     parser.add_argument("--slices", default=",".join(str(t) for t in SLICES),
                         help="comma-separated subset of msb, early, 1, 8 and 15, searched in that order")
+    parser.add_argument("--array", type=Path, default=ARRAY,
+                        help="comparator array netlist, such as the extraction that signoff extract writes")
     arguments = parser.parse_args()
     corner = arguments.corner
     chosen = [t if t in ("msb", "early") else int(t) for t in arguments.slices.split(",")]
@@ -206,6 +210,8 @@ def main():
     vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     folder = spice.ROOT / "build/decision" / corner
+    if arguments.array != ARRAY:
+        folder = folder.with_name(f"{corner}_{arguments.array.stem}_{arguments.array.parent.name}")
     if chosen != SLICES:
         folder = folder.with_name(f"{corner}_{'_'.join(str(t) for t in chosen)}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -224,7 +230,7 @@ def main():
     # the msb and the early latch see Cs1 alone, the fine slices the bus
     centres = {t: gate_dc[t] if t in ("msb", "early") else vcm + (gate_dc[t] - vcm) / GAIN_GUESS for t in chosen}
 
-    log = spice.run(tran_deck(corner, vcal, low, centres), folder, "search", minutes=30)
+    log = spice.run(tran_deck(corner, vcal, low, centres, arguments.array.resolve()), folder, "search", minutes=30)
     cpu = float(re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log).group(1))
     state = {int(b): float(v) for b, v in re.findall(r"(?m)^state (\d+) (\S+)$", log)}
     warm = len(GAIN_LEVELS) - 1

@@ -54,9 +54,13 @@ def preamble(run, temp=None):
     """Model, cell and level lines shared by every deck.
 
     The levels above the leaf cells come from spice/, unless the run names its own
-    files to include after the netlist.
+    files to include after the netlist. The array comes from the netlist when signoff
+    gives it, extracted from its layout.
     """
-    includes = run.get("includes", (ROOT / "spice/cmp_array.spice", ROOT / "spice/gumflash.spice"))
+    levels = [ROOT / "spice/gumflash.spice"]
+    if not re.search(r"(?mi)^\.subckt cmp_array\b", Path(run["netlist"]).read_text()):
+        levels.insert(0, ROOT / "spice/cmp_array.spice")
+    includes = run.get("includes", levels)
     lines = [".option klu", f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{KIT_CELLS}"']
     lines += [f'.include "{path}"' for path in includes]
     if temp is not None:

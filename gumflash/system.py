@@ -1,5 +1,7 @@
 import math
 import os
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -67,6 +69,14 @@ def input_expression(sign, vcm):
     return f"{vcm}{'+' if sign > 0 else '-'}0.5*{vd}"
 
 
+def probe(run, name):
+    """A net as the run's netlist names it. The extracted array is flat, where x1/n is x1_n."""
+    inner = re.fullmatch(r"xdut\.xarray\.(x\w+)\.(\w+)", name)
+    if inner and f"{inner[1]}_{inner[2]}" in Path(run["netlist"]).read_text():
+        return f"xdut.xarray.{inner[1]}_{inner[2]}"
+    return name
+
+
 def deck(run):
     vdd = run["vdd"]
     vcm = vdd / 2
@@ -85,7 +95,8 @@ def deck(run):
               "* next-stage loads",
               *(f"cload_{name} {name} vss 5f" for name in ["code0", "code1", "code2", "code3", "code4", "valid"])]
     trims = [f"xdut.trim{k}_{bit}" for k in range(16) for bit in range(5)]
-    lines.append(".save " + " ".join(f"v({name})" for name in SIGNALS + trims) + " i(vsupply)")
+    probes = [probe(run, name) for name in SIGNALS]
+    lines.append(".save " + " ".join(f"v({name})" for name in probes + trims) + " i(vsupply)")
     lines.append(".control")
     # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which more than
     # doubles the time points; xtrtol keeps the truncation tolerance of the block benches.
@@ -100,7 +111,7 @@ def deck(run):
     for k in range(16):
         for bit in range(5):
             lines.append(f"meas tran trim{k}_{bit} find v(xdut.trim{k}_{bit}) at={on_to:.4e}")
-    lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in SIGNALS))
+    lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in probes))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

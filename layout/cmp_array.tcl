@@ -10,7 +10,7 @@ namespace eval top {
     # slice row
     variable pitch 7.82
     variable row_y 46.0
-    variable msb_x 30.0
+    variable msb_x 35.33
     # msb and its dummy stand apart from the end cells, where the preset rail changes net
     variable gap 1.5
 }

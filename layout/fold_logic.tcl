@@ -11,7 +11,7 @@ namespace eval ::fold_logic_lib {
     variable x_tap 2.95
     # first logic cell of each row
     variable x_logic 3.41
-    variable width 22.0
+    variable width 27.33
 }
 
 proc ::fold_logic_lib::um {x} {
@@ -173,34 +173,38 @@ proc ::fold_logic_lib::draw {name} {
     rect metal1 1.105 2.67 1.705 2.9
     rect metal1 1.105 0.895 1.705 1.165
 
-    # row 0, latch and fold select
+    # Row 0, latch and fold select. Each select and its inverse come from their own gate
+    # in parallel, strong enough for the 90 um of wire to the fold switches.
     place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_0 $x_tap 0
     place sky130_fd_sc_hd__dfxbp_1 xearly $x 0
     place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_1 [expr {$x + 8.74}] 0
-    set f1 [expr {$x + 9.2}]
-    place sky130_fd_sc_hd__and2_1 xfold1 $f1 0
-    set i1 [expr {$f1 + 2.3}]
-    place sky130_fd_sc_hd__inv_1 xfold1b $i1 0
-    set f2 [expr {$i1 + 1.38}]
-    place sky130_fd_sc_hd__and2b_1 xfold2 $f2 0
-    set i2 [expr {$f2 + 2.76}]
-    place sky130_fd_sc_hd__inv_1 xfold2b $i2 0
-    place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_2 [expr {$i2 + 1.38}] 0
-    fill [expr {$i2 + 1.84}] 0 2 fill_0
+    # phi_f drops from xfold1 onto xrelease below it
+    place sky130_fd_sc_hd__fill_1 fill_early [expr {$x + 9.2}] 0
+    set f1 [expr {$x + 9.66}]
+    place sky130_fd_sc_hd__and2_4 xfold1 $f1 0
+    set i1 [expr {$f1 + 3.22}]
+    place sky130_fd_sc_hd__nand2_2 xfold1b $i1 0
+    set f2 [expr {$i1 + 2.3}]
+    place sky130_fd_sc_hd__and2b_4 xfold2 $f2 0
+    set i2 [expr {$f2 + 3.68}]
+    place sky130_fd_sc_hd__nand2b_2 xfold2b $i2 0
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_2 [expr {$i2 + 3.22}] 0
+    fill [expr {$i2 + 3.68}] 0 3 fill_0
 
     # row 1, preset timing
     place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_3 $x_tap 1
     set p $x
-    place sky130_fd_sc_hd__and2b_1 xpreset $p 1
-    set m [expr {$p + 2.76}]
+    place sky130_fd_sc_hd__and2b_4 xpreset $p 1
+    set m [expr {$p + 3.68}]
     place sky130_fd_sc_hd__clkdlybuf4s50_1 xmsb_delay $m 1
     set q [expr {$m + 3.68}]
     place sky130_fd_sc_hd__and2_1 xmsb_preset $q 1
-    place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_4 [expr {$q + 2.3}] 1
-    set r [expr {$q + 2.76}]
+    set r [expr {$q + 2.3}]
     place sky130_fd_sc_hd__clkdlybuf4s50_1 xrelease $r 1
     place sky130_fd_sc_hd__tapvpwrvgnd_1 tap_5 [expr {$r + 3.68}] 1
-    fill [expr {$r + 4.14}] 1 11 fill_1
+    set b [expr {$r + 4.14}]
+    place sky130_fd_sc_hd__buf_4 xmsb_preset_buffer $b 1
+    fill [expr {$b + 2.76}] 1 16 fill_1
 
     # early_d into D
     rect metal1 1.105 0.895 [expr {$x + 1.655}] 1.165
@@ -210,53 +214,52 @@ proc ::fold_logic_lib::draw {name} {
     set xm [expr {$x + 0.265}]
     stack $xm [y0 1.45]
     via1 $xm [y1 1.8]
-    track1 $xm [expr {$p + 1.975}] [y1 1.8]
-    mcon [expr {$p + 1.83}] [y1 1.8]
+    track1 $xm [expr {$p + 0.905}] [y1 1.8]
+    mcon [expr {$p + 0.79}] [y1 1.16]
+    rect metal1 [expr {$p + 0.675}] [y1 1.16] [expr {$p + 0.905}] [y1 1.8]
     dict set ports phi_m [pin_column $xm [y0 1.29] $height]
 
     # msb_early, on a low track under the fold gates
     set xe [expr {$x + 8.53}]
     stack $xe [y0 0.6]
-    track1 $xe [expr {$f2 + 0.44}] [y0 0.6]
-    mcon [expr {$f1 + 1.165}] [y0 1.2]
-    rect metal1 [expr {$f1 + 1.05}] [y0 0.6] [expr {$f1 + 1.28}] [y0 1.2]
-    mcon [expr {$f2 + 0.295}] [y0 0.9]
-    rect metal1 [expr {$f2 + 0.15}] [y0 0.6] [expr {$f2 + 0.44}] [y0 0.9]
+    track1 $xe [expr {$i2 + 0.745}] [y0 0.6]
+    foreach xp [list [expr {$f1 + 0.79}] [expr {$i1 + 0.465}] [expr {$i2 + 0.63}]] {
+        mcon $xp [y0 1.16]
+        rect metal1 [expr {$xp - 0.115}] [y0 0.6] [expr {$xp + 0.115}] [y0 1.16]
+    }
+    mcon [expr {$f2 + 3.03}] [y0 0.795]
     wire2 $xe 0 [y0 0.76]
     dict set ports msb_early [shape metal2 [expr {$xe - 0.13}] 0 [expr {$xe + 0.13}] [y0 0.76]]
 
-    # phi_f, on both fold gates and the release delay
+    # phi_f, on the four fold gates and the release delay
     set xf [expr {$f1 + 0.31}]
-    mcon [expr {$f1 + 0.23}] [y0 1.6]
-    rect metal1 [expr {$f1 + 0.085}] [y0 1.455] [expr {$f1 + 0.47}] [y0 2.06]
+    mcon $xf [y0 1.45]
+    rect metal1 [expr {$f1 + 0.165}] [y0 1.305] [expr {$f1 + 0.455}] [y0 2.06]
     via1 $xf [y0 1.9]
-    track1 [expr {$f1 + 0.085}] [expr {$f2 + 1.975}] [y0 1.8]
-    mcon [expr {$f2 + 1.83}] [y0 1.8]
+    track1 [expr {$f1 + 0.165}] [expr {$i2 + 2.865}] [y0 1.8]
+    foreach {xp yp} [list [expr {$i1 + 1.39}] 1.2 [expr {$f2 + 0.79}] 1.16 [expr {$i2 + 2.75}] 1.175] {
+        mcon $xp [y0 $yp]
+        rect metal1 [expr {$xp - 0.115}] [y0 $yp] [expr {$xp + 0.115}] [y0 1.8]
+    }
     stack $xf [y1 1.18]
     dict set ports phi_f [pin_column $xf [y0 1.74] $height]
 
-    # s1 and s1b, then s2 and s2b, each select with its inverse
-    foreach {select x_and inverter} [list 1 [expr {$f1 + 2.09}] $i1 2 [expr {$f2 + 2.565}] $i2] {
-        stack $x_and [y0 1.2]
-        track1 $x_and [expr {$inverter + 0.63}] [y0 1.2]
-        mcon [expr {$inverter + 0.485}] [y0 1.2]
-        set x_inverse [expr {$inverter + 0.935}]
-        stack $x_inverse [y0 1.2]
-        foreach {name xs} [list s$select $x_and s${select}b $x_inverse] {
-            dict set ports $name [pin_column $xs 0 [y0 1.36]]
-        }
+    # s1, s1b, s2 and s2b, down to the cell's bottom edge
+    foreach {name xs ys} [list s1 [expr {$f1 + 2.995}] 1.2 s1b [expr {$i1 + 2.075}] 1.2 \
+            s2 [expr {$f2 + 2.585}] 1.2 s2b [expr {$i2 + 1.67}] 1.2] {
+        stack $xs [y0 $ys]
+        dict set ports $name [pin_column $xs 0 [y0 [expr {$ys + 0.16}]]]
     }
 
     # preset
-    set xs [expr {$p + 2.565}]
+    set xs [expr {$p + 2.585}]
     stack $xs [y1 1.2]
     dict set ports preset [pin_column $xs [y1 1.36] $height]
 
     # release, on a low track from the delay back to the preset gate
-    track1 [expr {$p + 0.15}] [expr {$r + 3.615}] [y1 0.6]
+    track1 [expr {$p + 2.885}] [expr {$r + 3.615}] [y1 0.6]
     mcon [expr {$r + 3.47}] [y1 0.6]
-    mcon [expr {$p + 0.295}] [y1 0.85]
-    rect metal1 [expr {$p + 0.15}] [y1 0.6] [expr {$p + 0.44}] [y1 1.0]
+    mcon [expr {$p + 3.03}] [y1 0.795]
 
     # phi_l
     set xs [expr {$m + 0.31}]
@@ -275,14 +278,20 @@ proc ::fold_logic_lib::draw {name} {
     via1 $xs [y1 1.9]
     dict set ports phi_r [pin_column $xs [y1 2.06] $height]
 
-    # msb_preset
+    # msb_preset_logic over the release delay to its buffer, then msb_preset
     set xs [expr {$q + 2.09}]
-    stack $xs [y1 1.2]
-    dict set ports msb_preset [pin_column $xs [y1 1.36] $height]
+    mcon $xs [y1 1.2]
+    rect metal1 [expr {$xs - 0.115}] [y1 1.2] [expr {$xs + 0.115}] [y1 1.8]
+    track1 [expr {$xs - 0.115}] [expr {$b + 0.395}] [y1 1.8]
+    mcon [expr {$b + 0.28}] [y1 1.195]
+    rect metal1 [expr {$b + 0.165}] [y1 1.195] [expr {$b + 0.395}] [y1 1.8]
+    set xs [expr {$b + 1.78}]
+    stack $xs [y1 1.175]
+    dict set ports msb_preset [pin_column $xs [y1 1.335] $height]
 
     # supply straps over the end fill
-    set xv [expr {$x + 17.6}]
-    set xg [expr {$x + 18.1}]
+    set xv [expr {$x + 23.1}]
+    set xg [expr {$x + 23.6}]
     rect metal2 [expr {$xv - 0.15}] 0 [expr {$xv + 0.15}] $height
     rect metal2 [expr {$xg - 0.15}] 0 [expr {$xg + 0.15}] $height
     rect via1 [expr {$xv - 0.13}] [expr {[y0 2.72] - 0.13}] [expr {$xv + 0.13}] [expr {[y0 2.72] + 0.13}]

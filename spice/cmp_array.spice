@@ -19,7 +19,10 @@ xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * output latch has captured until phi_r opens at the sampling instant, and resolves
 * the held sample from there. Low in power-down with phi_r.
 xmsb_delay phi_l vss vss vdd vdd msb_delay sky130_fd_sc_hd__clkdlybuf4s50_1
-xmsb_preset phi_r msb_delay vss vss vdd vdd msb_preset sky130_fd_sc_hd__and2_1
+xmsb_preset phi_r msb_delay vss vss vdd vdd msb_preset_logic sky130_fd_sc_hd__and2_1
+* the msb's and the dummy's preset switches over 140 um of met4, which the and2 alone
+* released 0.3 ns late
+xmsb_preset_buffer msb_preset_logic vss vss vdd vdd msb_preset sky130_fd_sc_hd__buf_4
 * msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
 * captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
 * keep each device's width, and so its model bin, the same as in the fine slices.
@@ -38,11 +41,12 @@ xearly_p early_d amp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.
 xearly_n early_d amp0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearly phi_m early_d vss vss vdd vdd early_q msb_early sky130_fd_sc_hd__dfxbp_1
 
-* fold select from the early msb decision
-xfold1 phi_f msb_early vss vss vdd vdd s1 sky130_fd_sc_hd__and2_1
-xfold1b s1 vss vss vdd vdd s1b sky130_fd_sc_hd__inv_1
-xfold2 msb_early phi_f vss vss vdd vdd s2 sky130_fd_sc_hd__and2b_1
-xfold2b s2 vss vss vdd vdd s2b sky130_fd_sc_hd__inv_1
+* fold select from the early msb decision, each select and its inverse from its own gate
+* so that neither waits on the other, driving 90 um of wire to the fold switches
+xfold1 phi_f msb_early vss vss vdd vdd s1 sky130_fd_sc_hd__and2_4
+xfold1b phi_f msb_early vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_2
+xfold2 msb_early phi_f vss vss vdd vdd s2 sky130_fd_sc_hd__and2b_4
+xfold2b msb_early phi_f vss vss vdd vdd s2b sky130_fd_sc_hd__nand2b_2
 xs1 a1 bus s1 s1b vdd vss fold_switch
 xs2 a2 bus s2 s2b vdd vss fold_switch
 xreset bus vcm phi_r phi_rb vdd vss reset_switch
@@ -52,8 +56,8 @@ xreset bus vcm phi_r phi_rb vdd vss reset_switch
 * where the bus reset left it. phi_m and phi_f are low in power-down.
 * releases the preset a buffer delay after the fold, once the bus has nearly settled
 xrelease phi_f vss vss vdd vdd release sky130_fd_sc_hd__clkdlybuf4s50_1
-* fifteen minimum gates
-xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_1
+* fifteen preset switches and 120 um of rail, which a minimum gate held to a slow ramp
+xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_4
 
 * fine comparators: pmos length sets each threshold at mid trim and M3 width
 * the trim gain, so that every slice follows the coarse ladder's replica of slice 8
@@ -73,8 +77,4 @@ xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.42 lp=0.45 w3=3.
 xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.42 lp=0.43 w3=3.97 l3=1.0
 xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.42 lp=0.41 w3=4.05 l3=1.0
 
-* estimated wire loads
-cwire_bus bus vss 10f
-cwire_a1 a1 vss 5f
-cwire_a2 a2 vss 5f
 .ends cmp_array
