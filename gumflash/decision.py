@@ -209,11 +209,12 @@ def main():
         parser.error(f"--slices takes a subset of {', '.join(str(t) for t in SLICES)}")
     vdd = spice.CORNERS[corner]["vdd"]
     vcm = vdd / 2
-    folder = spice.ROOT / "build/decision" / corner
-    if arguments.array != ARRAY:
-        folder = folder.with_name(f"{corner}_{arguments.array.stem}_{arguments.array.parent.name}")
+    name = [corner]
     if chosen != SLICES:
-        folder = folder.with_name(f"{corner}_{'_'.join(str(t) for t in chosen)}")
+        name += [str(t) for t in chosen]
+    if arguments.array != ARRAY:
+        name += [arguments.array.parent.name, arguments.array.stem]
+    folder = spice.ROOT / "build/decision" / "_".join(name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "trim_levels").mkdir(exist_ok=True)
