@@ -318,14 +318,30 @@ A servo that held one selected slice's amp output at vdd/2 on the shared bus too
 A dc sweep of the bus with the latches' clocks low took 260 Newton iterations a point at tt, because each latch's master follows an amp output through its transition, and at ss cold one sweep ran past ten minutes. With phi_l and phi_m high the masters hold, and the same sweep at ss cold took 1244 iterations for its 250 points.
 The array bench uses that sweep, once, at mid code. Thirty-two such sweeps in every trim run would cost more than the CI's budget, so the trim bench still measures lone schematic slices. Capacitance-only extraction does not move a DC threshold, but the extracted devices carry their own mismatch draws, which the trim bench does not see.
 
-The drawn fold selects are too slow for the preset release
-----------------------------------------------------------
+The drawn fold selects were too slow for the preset release
+-----------------------------------------------------------
 
-On the extracted array the system bench at tt, run outside CI, gave SNDR 22.95 and 19.68 dB, a worst code error of 3 and 4, INL 3.69 and 3.05 LSB, and clocked offsets that grew from about −10 mV on comparator 1 to 33 and 44 mV on comparator 15, with the msb's at 46 and 40 mV.
+On the first drawing of the array the system bench at tt, run outside CI, gave SNDR 22.95 and 19.68 dB, a worst code error of 3 and 4, INL 3.69 and 3.05 LSB, and clocked offsets that grew from about −10 mV on comparator 1 to 33 and 44 mV on comparator 15, with the msb's at 46 and 40 mV.
 The decision bench on the same extraction, with nominal devices and ideal Vcal, put comparators 8 and 15 at +22.8 mV and beyond +29.5 mV, where the schematic gave −1.5 and −3.0 mV.
-The fold and preset logic stands beside the msb, so that amp0 stays short, and s1, s1b, s2 and s2b run about 90 µm to the fold switches with 16 to 22 fF each on minimum gates. With those four nets' wire capacitance removed from the extraction, the same bench gave +2.6 and +4.0 mV, and with the preset's removed it did not improve. The fold therefore lags the fine comparators' preset release, and each comparator resolves from a bus that has not finished sharing, by more the higher its level.
-The fix is to put the fold gates beside the fold switches, or to drive the selects harder, and the system bench stays on the schematic array until then.
-The same run showed 3.1 fF from phi_l onto vcal0 through the dummy's vcal track, 140 µm of met3 beside the clock rail. That track now runs on met4 6 µm above the row, and the run has not been repeated since.
+The fold and preset logic stands beside the msb, so that amp0 stays short, and s1, s1b, s2 and s2b run about 90 µm to the fold switches with 16 to 22 fF each. They came from an and2_1 each, and each inverse from an inv_1 after its select. With those four nets' wire capacitance removed from the extraction, the same bench gave +2.6 and +4.0 mV.
+The same run showed 3.1 fF from phi_l onto vcal0 through the dummy's vcal track, 140 µm of met3 beside the clock rail. That track now runs on met4 6 µm above the row.
+
+Three changes followed, each measured with the decision bench on the extraction at tt (`python3 -m gumflash.decision --array build/extracted/cmp_array.spice`).
+
+1. Each select and its inverse now come from their own gate in parallel, an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2, so that s1b no longer waits on s1. The selects reach the switches 0.22 ns and their inverses 0.13 ns after phi_f. Comparators 1, 8 and 15 moved to −21.4, −11.5 and −0.8 mV, and the early latch read −10.0 mV. The preset of the fine comparators, an and2b_1 on fifteen preset switches and 120 µm of met3, was now the slow edge: it reached only 1.35 V, 0.7 ns after phi_f.
+2. The fine preset now comes from an and2b_4. It stands at 1.76 V when the selects switch and falls within 0.3 ns. Comparators 1, 8 and 15 read +0.55, +7.6 and +10.2 mV. The system bench at tt on this extraction gave SNDR 23.84 and 27.75 dB, a worst code error of 3 and 2, INL 1.59 and 1.58 LSB, DNL 1.39 and 1.78 LSB and no missing code, with clocked offsets of 2.9 to 25.0 mV.
+3. The msb's preset, an and2_1 on the msb's and the dummy's preset switches over 140 µm of met4, released the msb 0.3 ns late, so that the early latch read amp0 before it had moved. A buf_4 now drives it. The early latch moved from −10.0 to −4.0 mV and the msb read +0.39 mV.
+
+What remains is the release of the fine comparators' preset. The preset rail on met3 crosses each comparator's input column, 2.8 fF onto the bus in all, and its falling edge knocks the bus down by about 20 mV, which the bus then recovers through S1 over about 0.5 ns. At the release the bus has also covered only 72% of its step, against 99% on the schematic, since the extracted bus carries 105 fF. Each comparator resolves from that moving bus. Its speed follows its trim, which is the likely reason that the clocked offsets spread from slice to slice; that has not been shown. Comparators 1, 8 and 15 stand at −0.16, +7.3 and +10.1 mV after the third change.
+An ideal delay of 0.25 or 0.5 ns added to the release in a copy of the extracted netlist, outside the product, did not help: every decision ran to the edge of the bench's search, about 28 to 36 mV off, for a reason not found.
+
+The extracted array does not convert at ss
+------------------------------------------
+
+The signoff run of signoff/gumflash.toml at revision 049c199, outside CI, put the system bench on the extracted array at every corner. At tt it gave SNDR 25.88 and 26.91 dB and at ff 30.10 and 28.88 dB, but at ss −9.52 and −3.84 dB, with worst code errors of 16 and 31 and a charge-sharing gain of 0.997 and −0.876 against 0.90 at tt.
+The decision bench at ss on the same extraction put the msb at −28.1 mV and comparators 1, 8 and 15 at +29.1, +30.0 and +31.1 mV, at the edge of its search, with the sampling pedestal on Cs1 at −6.0, −31.8 and −46.1 mV at their levels, where the schematic gives −0.2 to +0.3 mV. The bootstrapped reference switch therefore no longer tracks Cs1 at ss cold on the drawn array, by more the higher the level. That has not been traced to a net yet.
+The same bench on a drawing with the first change only (parallel fold gates, the minimum preset gates) gave the msb at −24.2 mV and comparators 1, 8 and 15 at +15.5, +33.2 and +36.7 mV with pedestals of −2.8, −28.6 and −43.3 mV, so the preset drivers do not cause it.
+On the schematic at ss the two preset drivers cost margin. With the first change only the decision bench gave the early latch at +0.33 mV and comparators 1, 8 and 15 at +12.4, +39.1 and +7.9 mV. With the msb's buf_4 added, the early latch moved to +16.0 mV, and with the fine preset's and2b_4 as well, comparators 1 and 15 moved to +32.8 and +40.2 mV. An and2b_2 for the fine preset gave +16.5 and +32.8 mV, and an and2_2 for the msb's preset the same +16.0 mV on the early latch. A sharper preset release kicks the slow gain stages at ss cold harder, while on the extraction at tt the minimum gates are too slow for their wire. Both drivers stay, because the product is the drawn array and they mend tt there.
 
 The array bench's sweep stalls at tt and −40 C on one sample
 ------------------------------------------------------------

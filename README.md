@@ -21,61 +21,62 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 ## Results
 
-All figures in this section come from the schematic. The comparator array is drawn and signed off on its own (see Comparator array layout), but the system bench stays on its schematic until the drawn fold selects are mended.
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
-The table below is from the signoff run in CI at revision 383a945, with the two samples in each cell. The clean-clone CI run at revision 330a291, which changed no simulated circuit, printed the same system figures.
+The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
+The table below is from `signoff run signoff/gumflash.toml` at revision 049c199, outside CI, with the two samples in each cell. The clean-clone CI run named under Simulation cost printed the same figures.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 28.61, 31.76 dB | 22.07, 15.48 dB | 33.14, 31.64 dB |
-| worst code error, sine and ramp | ≤ 1 code | 2, 2 | 3, 5 | 1, 1 |
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 25.88, 26.91 dB | −9.52, −3.84 dB | 30.10, 28.88 dB |
+| worst code error, sine and ramp | ≤ 1 code | 2, 3 | 16, 31 | 1, 1 |
 | enable to first valid code | ≤ 2.0 µs | 1.089, 1.089 µs | 1.089, 1.089 µs | 1.089, 1.089 µs |
 | calibration length |  | 108, 108 cycles | 108, 108 cycles | 108, 108 cycles |
-| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.13, 1.01 | 1.95, 1.68 | 0.70, 0.57 |
-| DNL after trim | ≤ 0.6 LSB | 1.56, 1.41 | 1.89, 1.66 | 0.94, 0.72 |
-| missing codes after trim | 0 | 2, 1 | 3, 1 | 0, 0 |
-| INL before trim, all codes 16 |  | 1.64, 2.80 | 1.83, 3.13 | 1.56, 2.23 |
-| offset after trim |  | 0.10, −0.52 LSB | 1.17, 0.64 LSB | 0.12, 0.09 LSB |
-| gain error after trim |  | −0.006, 0.035 | −0.078, −0.043 | −0.008, −0.006 |
-| threshold error 100 ns after wake | ≤ 1 LSB | 0.13, 0.14 LSB | 0.07, 0.08 LSB | 0.18, 0.17 LSB |
-| threshold error at the first valid decision |  | 0.13, 0.15 LSB | 0.08, 0.07 LSB | 0.19, 0.17 LSB |
-| conversion power, fine ladder off | ≤ 3.0 mW at tt | 0.904, 0.906 mW | 0.463, 0.466 mW | 1.663, 1.657 mW |
-| power-down current | ≤ 2 µA at tt | 0.60, 0.59 µA | 0.53, 0.52 µA | 17.35, 17.11 µA |
-| vcm shift, calibration to conversion |  | −0.33, −0.32 mV | −0.19, −0.06 mV | −0.75, −0.72 mV |
-| charge-sharing gain g (budget 0.87) |  | 0.916, 0.911 | 0.949, 0.944 | 0.890, 0.888 |
-| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 1.07 / 0.60, 0.62 / 0.14 LSB |
-| code 16 width, dc / clocked |  | 0.00 / 0.00, 0.27 / 0.26 LSB | 1.09 / 1.08, 0.84 / 0.85 LSB | 1.39 / 1.33, 0.27 / 0.25 LSB |
-| CPU time of the run |  | 30.2, 30.3 min | 33.7, 32.9 min | 30.4, 31.5 min |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.07, 1.01 | 4.72, 12.46 | 0.64, 0.46 |
+| DNL after trim | ≤ 0.6 LSB | 1.29, 1.00 | 3.18, 5.41 | 1.06, 0.47 |
+| missing codes after trim | 0 | 2, 2 | 7, 22 | 0, 0 |
+| INL before trim, all codes 16 |  | 2.77, 1.75 | 2.75, 23.83 | 1.78, 1.56 |
+| offset after trim |  | 0.62, 0.43 LSB | 7.22, 9.17 LSB | 0.07, −0.41 LSB |
+| gain error after trim |  | −0.041, −0.029 | −0.481, −0.612 | −0.005, 0.027 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 0.29, 0.25 LSB | 0.15, 0.04 LSB | 0.29, 0.30 LSB |
+| threshold error at the first valid decision |  | 0.28, 0.24 LSB | 0.14, 0.03 LSB | 0.29, 0.30 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.178, 1.194 mW | 0.666, 0.663 mW | 1.991, 2.015 mW |
+| power-down current | ≤ 2 µA at tt | 0.63, 0.63 µA | 0.56, 0.56 µA | 17.45, 17.22 µA |
+| vcm shift, calibration to conversion |  | −0.56, −0.56 mV | −0.69, −0.92 mV | −0.96, −0.93 mV |
+| charge-sharing gain g (budget 0.87) |  | 0.899, 0.895 | 0.997, −0.876 | 0.869, 0.862 |
+| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.47 / 0.00, 0.75 / 0.28 LSB |
+| code 16 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.25 / 0.23, 1.36 / 1.34 LSB |
+| CPU time of the run |  | 30.2, 31.7 min | 30.3, 30.9 min | 36.0, 31.6 min |
 
-Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet.
+The converter does not convert at ss on the drawn array. There the bootstrapped reference switch no longer tracks Cs1 on the extraction, by up to 46 mV at the highest fine comparator's level, and the charge-sharing gain that the bench reads is 0.997 and −0.876 (doc/failures.rst).
+At tt the drawn array misses main_typical, which the schematic array met with 28.61 and 31.76 dB in the CI run at revision 383a945. The fine comparators' preset release knocks the bus down by about 20 mV through 2.8 fF of preset rail over their inputs, and their clocked offsets reach 28 mV.
+Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.178 mW, with the drawn array's wiring and its stronger fold and preset gates.
 The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
-In the same run the drift bench, which calibrates by a DC search on nominal devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
+In the same run the drift bench, which calibrates by a DC search on nominal schematic devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
 Every unmet row and the reason for it is in signoff/pending.
 
 Comparator thresholds at the gate relative to vcm, from the system bench at tt, mismatch sample 1, in the same run (mV).
 The residual is the DC threshold after trim less its ideal level, in LSB at the converter input.
 
-| Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim |
-|---|---|---|---|---|
-| msb | 4.9 | 17 | −2.1 | −0.13 LSB |
-| 1 | 31.3 | 21 | −2.8 | −1.20 LSB |
-| 2 | 28.0 | 18 | 14.3 | −1.00 LSB |
-| 3 | 57.9 | 20 | 31.3 | −0.81 LSB |
-| 4 | 53.8 | 14 | 67.7 | +0.73 LSB |
-| 5 | 82.8 | 16 | 82.8 | +0.79 LSB |
-| 6 | 101.2 | 17 | 93.8 | +0.55 LSB |
-| 7 | 119.0 | 18 | 104.2 | +0.28 LSB |
-| 8 | 140.8 | 19 | 119.8 | +0.38 LSB |
-| 9 | 153.8 | 20 | 124.8 | −0.28 LSB |
-| 10 | 166.2 | 18 | 151.4 | +0.58 LSB |
-| 11 | 211.0 | 23 | 158.3 | +0.07 LSB |
-| 12 | 165.5 | 15 | 172.1 | +0.03 LSB |
-| 13 | 208.2 | 18 | 192.9 | +0.48 LSB |
-| 14 | 229.1 | 19 | 205.9 | +0.40 LSB |
-| 15 | 228.6 | 18 | 213.2 | −0.10 LSB |
+| Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim | Clocked offset |
+|---|---|---|---|---|---|
+| msb | 6.8 | 17 | −0.2 | −0.01 LSB | 0.5 |
+| 1 | 32.7 | 21 | −1.3 | −1.09 LSB | 16.0 |
+| 2 | 59.3 | 21 | 25.9 | −0.15 LSB | 2.7 |
+| 3 | 44.3 | 20 | 18.4 | −1.69 LSB | 24.2 |
+| 4 | 87.2 | 20 | 56.8 | +0.04 LSB | 0.4 |
+| 5 | 128.1 | 24 | 68.5 | −0.12 LSB | 2.6 |
+| 6 | 89.9 | 20 | 60.7 | −1.68 LSB | 24.4 |
+| 7 | 130.3 | 21 | 94.9 | −0.24 LSB | 4.2 |
+| 8 | 126.9 | 19 | 105.8 | −0.47 LSB | 7.3 |
+| 9 | 128.8 | 18 | 114.8 | −0.83 LSB | 12.4 |
+| 10 | 173.4 | 22 | 130.2 | −0.73 LSB | 11.0 |
+| 11 | 137.8 | 16 | 137.8 | −1.19 LSB | 17.4 |
+| 12 | 200.9 | 22 | 156.5 | −0.86 LSB | 12.9 |
+| 13 | 199.3 | 20 | 169.3 | −0.95 LSB | 14.2 |
+| 14 | 166.7 | 13 | 186.1 | −0.75 LSB | 11.0 |
+| 15 | 217.1 | 18 | 202.0 | −0.62 LSB | 9.6 |
 
-The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, which the bench prints for every slice and which reaches 17.7 mV at tt and 52.6 mV at ss in this run.
-That offset, not the trim, is what still limits INL and DNL (see The decision that calibration trims).
+The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, and that offset, not the trim, still limits INL and DNL (see The decision that calibration trims).
 
 ## Comparator array layout
 
@@ -85,9 +86,9 @@ The comparator array is drawn in Magic by layout/cmp_array.tcl from the kit's de
 
 The comparators stand in one row at the top, in one orientation: the msb, an end cell, comparators 1 to 15 at a pitch of 7.82 µm, an end cell and the msb's dummy. The end cells hold dummy copies of a fine comparator's M1, M2 and M3 with every terminal on its rail, so that comparators 1 and 15 see the same neighbours as the others. The msb and its dummy, four fingers of each device and 13.34 µm wide, stand 1.5 µm from the end cells, where the preset rail changes from the msb's to the fine comparators'. In every comparator M2 and M3 sit side by side in the same orientation with their diffusions' tops aligned, the input devices at the bottom of the cell and the latch at the top, so that the bus enters at the bottom and Vcal, the decision and the clocks stay at the top. Vcal and the decision leave each comparator upward on met2 to the array's top edge, and the dummy's Vcal, which is the msb's, crosses the row on met4 6 µm above it, away from the clock rail.
 
-The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. The phases of the sampling switches come in on met4 along the bottom edge, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom.
+The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 90 µm to S1 and S2, the fine comparators' preset about 120 µm along the row and the msb's preset about 140 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom.
 
-The array is 12947 µm² with 1208 fF of extracted wiring capacitance, and has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches.
+The array is 13314 µm² with 1225 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision 049c199).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -97,7 +98,7 @@ The array is 12947 µm² with 1208 fF of extracted wiring capacitance, and has n
 
 The figures are from `signoff run signoff/cmp_array.toml` on the extracted array, with the two mismatch samples in each cell. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
 
-The system bench on the extracted array, run once at tt outside CI on the layout before the dummy's Vcal moved to met4, gave SNDR 22.95 and 19.68 dB, against 28.61 and 31.76 dB on the schematic, and clocked offsets that grow with the comparator's level to about 40 mV. The fold selects run about 90 µm from the logic beside the msb to the fold switches, with 16 to 22 fF each on minimum gates, so the fold lags the fine comparators' preset release. The cause and the figures are in doc/failures.rst, and the part stays open in signoff/pending (extracted_calibration). The trim bench also still measures lone schematic slices (trim_extracted), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
+The system and decision benches simulate this extraction, and its figures are under Results. `python3 -m gumflash.decision --array build/extracted/cmp_array.spice` runs the decision bench on the netlist that `signoff extract signoff/cmp_array.toml cmp_array` writes. The trim bench still measures lone schematic slices (trim_extracted in signoff/pending), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
 
 ## Trim reference
 
@@ -193,17 +194,19 @@ The bootstrapped sampling switch's turn-off charge on Cs1 is cancelled by a 6 fF
 
 The early msb latch reads amp0 through an inverter of the msb's gain stage sizes, which switches where amp0 is held, so that it resolves 0.7 ns after sampling.
 
-The clocked decision less the dc threshold, in mV at the gate, from `make decision CORNER=tt|ss|ff` at this revision with every Vcal at mid code (nominal devices, schematic):
+The clocked decision less the dc threshold, in mV at the gate, from the decision bench at revision 049c199 with every Vcal at mid code and nominal devices, on the schematic array (`make decision CORNER=tt|ss|ff`) and on the drawn array's extraction (`--array`):
 
-| Comparator | tt | ss | ff |
-|---|---|---|---|
-| msb | −0.99 | −0.00 | −0.49 |
-| early msb latch, 0.7 ns after sampling | +0.66 | +0.33 | +1.33 |
-| 1 | −0.15 | +12.06 | +4.97 |
-| 8 | −1.48 | +30.33 | +4.69 |
-| 15 | −3.00 | +7.03 | +1.91 |
+| Comparator | tt, schematic | tt, drawn | ss, schematic | ss, drawn | ff, schematic | ff, drawn |
+|---|---|---|---|---|---|---|
+| msb | +1.08 | +0.39 | −0.00 | −28.10 | −0.63 | +10.75 |
+| early msb latch, 0.7 ns after sampling | −1.50 | −3.99 | +16.00 | −0.01 | −0.00 | −1.99 |
+| 1 | +1.10 | −0.16 | +32.78 | +29.09 | −2.31 | +5.62 |
+| 8 | −4.59 | +7.33 | +39.02 | +29.98 | −7.50 | +2.44 |
+| 15 | −1.83 | +10.15 | +40.18 | +31.12 | −2.00 | +5.62 |
 
-The msb at ss and ff and the early latch at tt and ss meet the 0.75 mV that the linearity stacks allow, and the fine comparators miss it at every corner.
+At ss the fine comparators on both arrays decide at the edge of the bench's ±32 mV search, so their figures are bounds.
+The same bench at revision 383a945, before the fold and preset gates grew, gave on the schematic the msb at −0.99, −0.00 and −0.49 mV, the early latch at +0.66, +0.33 and +1.33 mV and comparators 1, 8 and 15 at −0.15, −1.48 and −3.00 mV at tt, +12.06, +30.33 and +7.03 mV at ss and +4.97, +4.69 and +1.91 mV at ff. The stronger preset gates mend tt on the drawn array and cost margin at ss on the schematic (doc/failures.rst).
+Only the msb and the early latch meet the 0.75 mV that the linearity stacks allow, each at some corners on each array, and the fine comparators miss it everywhere.
 A fine comparator's preset parks its gain stage at that stage's own switching point, while its output latch decides at another, about 0.73 V at ss against 0.68 V.
 Releasing the preset also pulls amp down by about 116 mV at ss in a lone slice, and the gain stage, slow at ss cold, has not recovered 3 ns later.
 With mismatch the gap between the two switching points varies from slice to slice, so the system bench finds each slice's clocked offset spread over several millivolts at tt and tens of millivolts at ss.
@@ -237,6 +240,7 @@ These run outside CI:
 | `make -j4 crossings` | the trim bench at ff and 1.71 V, ss and 1.89 V, tt and −40 C, tt and 85 C |
 | `make trim-samples` | the trim bench over ten mismatch samples at ss |
 | `make decision CORNER=tt` | each comparator's clocked decision against its dc threshold |
+| `python3 -m gumflash.decision --corner tt --array build/extracted/cmp_array.spice` | the same on the drawn array, after `signoff extract signoff/cmp_array.toml cmp_array` |
 | `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
 | `make layout` | draws the comparator array in Magic into build/layout/cmp_array.gds, with its schematic for LVS |
 | `$PYTHON_EXE doc/layout_plot.py build/layout/cmp_array.gds doc/cmp_array_layout.png` | draws the layout's picture with KLayout's Python |
