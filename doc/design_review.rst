@@ -85,7 +85,7 @@ Later findings
      - serious
      - Once the array is drawn, the calibration transient and the DC sweeps run with the extracted array at every corner, and those figures are labelled extracted.
      - system bench on the extracted cmp_array
-     - Not built yet; listed as open.
+     - Built. The system bench runs the extraction of the drawn array at every corner, and its figures in the README are labelled so. It found what the schematic hid: the first drawing's minimum fold and preset gates could not drive their wire, and at ss the drawn reference switch no longer tracks Cs1. The trim bench still measures lone schematic slices (trim_extracted, listed as open).
    * - The trim gain differs by 1.6:1 between the lowest and highest slice at one corner, because the shift from M3 follows M2's overdrive at the switching point.
      - serious
      - M3 is 1 µm long and its width is set per slice, 2.0 to 4.1 µm, so that each slice follows its ladder's replica.
