@@ -341,7 +341,9 @@ The extracted array does not convert at ss
 The signoff run of signoff/gumflash.toml at revision 049c199, outside CI, put the system bench on the extracted array at every corner. At tt it gave SNDR 25.88 and 26.91 dB and at ff 30.10 and 28.88 dB, but at ss −9.52 and −3.84 dB, with worst code errors of 16 and 31 and a charge-sharing gain of 0.997 and −0.876 against 0.90 at tt.
 The decision bench at ss on the same extraction put the msb at −28.1 mV and comparators 1, 8 and 15 at +29.1, +30.0 and +31.1 mV, at the edge of its search, with the sampling pedestal on Cs1 at −6.0, −31.8 and −46.1 mV at their levels, where the schematic gives −0.2 to +0.3 mV. The bootstrapped reference switch therefore no longer tracks Cs1 at ss cold on the drawn array, by more the higher the level.
 A transient of the same bench at ss on the extraction, with the fine source 150 mV above vcm, shows why. When phi_sc rises, the bootstrap capacitor's top plate, charged to 1.71 V, shares its charge with the boost node and settles at 1.34 V, and boost stays between 1.32 and 1.41 V from 1.75 to 0.75 ns before the sampling edge, within 4.4 ns of tracking. xinput, whose gate is boost, then has about 0.35 V of gate drive over an input near 1.0 V, below its threshold at ss cold, so the bottom plate stays within 0.1 V of vss and the switch is not bootstrapped. It lifts only in the last nanosecond, and Cs1 moved from 100 to 104 mV over the phase instead of to 154 mV. The extraction adds about 10 fF of wire to the boost node (3.3 fF of it from phi_scb) and 7 fF across the capacitor's plates, against 133 fF of bootstrap capacitance.
-The fix is in the sampling switch: more bootstrap capacitance against the boost node's load, or a start for the bottom plate that does not wait on boost. It is not made yet.
+The same transient on the schematic array shows phi_sc rising within 0.25 ns and boost reaching 2.34 V, while on the extraction phi_sc takes about 1.25 ns to rise. The drawn phase trunks along the array's bottom edge carry 42 to 58 fF of wire each, against the 40 fF of gates that clock_gen's nor2_4 was sized for, and phi_sc runs beside phi_scb, which falls as it rises.
+With nor2_8 for phi_si and phi_sc in clock_gen, the decision bench at ss on the extraction put the pedestal on Cs1 at +0.8, −2.5 and −9.4 mV at comparators 1, 8 and 15, but those comparators still decided at the edge of its search, the msb at −24.2 mV and the early latch at −16.0 mV. At tt it moved little (the msb +1.03, the early latch −3.99, comparators 1, 8 and 15 at +0.29, +8.77 and +11.26 mV). That change was not taken into the product, since it does not make the converter convert at ss and no system run has been made with it.
+What remains at ss is the fine comparators' own clocked offset, which on the schematic with the present preset gates also runs to the edge of the search (The decision that calibration trims, in the README). The sampling fix is stronger phase drivers or phase trunks apart from their complements, and more bootstrap capacitance against the boost node's load.
 The same bench on a drawing with the first change only (parallel fold gates, the minimum preset gates) gave the msb at −24.2 mV and comparators 1, 8 and 15 at +15.5, +33.2 and +36.7 mV with pedestals of −2.8, −28.6 and −43.3 mV, so the preset drivers do not cause it.
 On the schematic at ss the two preset drivers cost margin. With the first change only the decision bench gave the early latch at +0.33 mV and comparators 1, 8 and 15 at +12.4, +39.1 and +7.9 mV. With the msb's buf_4 added, the early latch moved to +16.0 mV, and with the fine preset's and2b_4 as well, comparators 1 and 15 moved to +32.8 and +40.2 mV. An and2b_2 for the fine preset gave +16.5 and +32.8 mV, and an and2_2 for the msb's preset the same +16.0 mV on the early latch. A sharper preset release kicks the slow gain stages at ss cold harder, while on the extraction at tt the minimum gates are too slow for their wire. Both drivers stay, because the product is the drawn array and they mend tt there.
 
