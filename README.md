@@ -23,7 +23,7 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
 The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
-The table below is from `signoff run signoff/gumflash.toml` at revision 049c199, outside CI, with the two samples in each cell. The clean-clone CI run named under Simulation cost printed the same figures.
+The table below is from `signoff run signoff/gumflash.toml` at revision 049c199, outside CI, with the two samples in each cell. The clean-clone CI run at revision 758b473, which changed only documents, printed the same figures.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The table below is from `signoff run signoff/gumflash.toml` at revision 049c199,
 | charge-sharing gain g (budget 0.87) |  | 0.899, 0.895 | 0.997, −0.876 | 0.869, 0.862 |
 | code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.47 / 0.00, 0.75 / 0.28 LSB |
 | code 16 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.25 / 0.23, 1.36 / 1.34 LSB |
-| CPU time of the run |  | 30.2, 31.7 min | 30.3, 30.9 min | 36.0, 31.6 min |
+| CPU time of the run, CI at 758b473 |  | 29.1, 30.5 min | 28.8, 29.5 min | 36.5, 29.9 min |
 
 The converter does not convert at ss on the drawn array. There the bootstrapped reference switch no longer tracks Cs1 on the extraction, by up to 46 mV at the highest fine comparator's level, and the charge-sharing gain that the bench reads is 0.997 and −0.876 (doc/failures.rst).
 At tt the drawn array misses main_typical, which the schematic array met with 28.61 and 31.76 dB in the CI run at revision 383a945. The fine comparators' preset release knocks the bus down by about 20 mV through 2.8 fF of preset rail over their inputs, and their clocked offsets reach 28 mV.
@@ -92,11 +92,11 @@ The array is 13314 µm² with 1225 fF of extracted wiring capacitance, has no DR
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed threshold error, limit 90 mV | 41.15, 42.57 mV | 45.05, 46.16 mV | 65.94, 73.69 mV |
-| bus capacitance, switches open | 105.4, 104.8 fF | 97.1, 97.0 fF | 108.2, 107.5 fF |
-| charge-sharing gain from the extracted capacitances | 0.913, 0.914 | 0.927, 0.927 | 0.902, 0.902 |
+| untrimmed threshold error, limit 90 mV | 35.23, 53.30 mV | 39.58, 48.73 mV | 54.41, 65.64 mV |
+| bus capacitance, switches open | 104.9, 104.8 fF | 96.7, 96.8 fF | 107.6, 107.5 fF |
+| charge-sharing gain from the extracted capacitances | 0.914, 0.914 | 0.927, 0.927 | 0.902, 0.902 |
 
-The figures are from `signoff run signoff/cmp_array.toml` on the extracted array, with the two mismatch samples in each cell. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
+The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 758b473, on the extracted array, with the two mismatch samples in each cell. The first drawing gave 41.15 and 42.57 mV at tt with the same comparators; the new fold and preset gates change the extraction, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
 
 The system and decision benches simulate this extraction, and its figures are under Results. `python3 -m gumflash.decision --array build/extracted/cmp_array.spice` runs the decision bench on the netlist that `signoff extract signoff/cmp_array.toml cmp_array` writes. The trim bench still measures lone schematic slices (trim_extracted in signoff/pending), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
 
@@ -219,9 +219,9 @@ The clocked offset stays open with inl, dnl and missing_codes.
 
 One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
 ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
-In the signoff run in CI at revision 383a945 each system run took 30.2 to 33.7 CPU-minutes (30.2 and 30.3 at tt), of which the transient took 23.2 to 28.1 and the DC sweeps the rest, and the six took 189.1 of the whole CI's 199.2 CPU-minutes, in 35.1 minutes of wall time on 8 cores.
+In the clean-clone CI run at revision 758b473, on the extracted array, each system run took 28.8 to 36.5 CPU-minutes (29.1 and 30.5 at tt), of which the transient took 23.5 to 24.9 (23.8 at tt, sample 1) and the DC sweeps the rest. The six took 184.3 CPU-minutes, the gumflash configuration 194.5 and the array's 13.1, and the whole CI 207.9 CPU-minutes in 42.1 minutes of wall time on 8 cores, within the budget of 240.
+Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
-The clean-clone CI run at revision 330a291 printed the same figures but took 345.3 CPU-minutes in all, in 62.2 minutes of wall time. Its system runs took 47.5 to 52.4 CPU-minutes each, with 37.5 to 39.8 of transient, and the array's configuration took 25.1. The decks were the same, so the machine ran about 1.5 times slower than in the run at 383a945. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one, so the extraction will add about 3% when the system bench moves to it. At the speed of the run at 383a945 this CI would take about 216 CPU-minutes, within the budget of 240. At this run's speed it does not fit.
 
 ## Use
 
