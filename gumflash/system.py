@@ -69,10 +69,10 @@ def input_expression(sign, vcm):
     return f"{vcm}{'+' if sign > 0 else '-'}0.5*{vd}"
 
 
-def probe(run, name):
-    """A net as the run's netlist names it. The extracted array is flat, where x1/n is x1_n."""
+def probe(netlist, name):
+    """A net as the netlist's text names it. The extracted array is flat, where x1/n is x1_n."""
     inner = re.fullmatch(r"xdut\.xarray\.(x\w+)\.(\w+)", name)
-    if inner and f"{inner[1]}_{inner[2]}" in Path(run["netlist"]).read_text():
+    if inner and f"{inner[1]}_{inner[2]}" in netlist:
         return f"xdut.xarray.{inner[1]}_{inner[2]}"
     return name
 
@@ -95,7 +95,8 @@ def deck(run):
               "* next-stage loads",
               *(f"cload_{name} {name} vss 5f" for name in ["code0", "code1", "code2", "code3", "code4", "valid"])]
     trims = [f"xdut.trim{k}_{bit}" for k in range(16) for bit in range(5)]
-    probes = [probe(run, name) for name in SIGNALS]
+    netlist = Path(run["netlist"]).read_text()
+    probes = [probe(netlist, name) for name in SIGNALS]
     lines.append(".save " + " ".join(f"v({name})" for name in probes + trims) + " i(vsupply)")
     lines.append(".control")
     # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which more than
