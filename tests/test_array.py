@@ -6,26 +6,20 @@ from gumflash import array, drift
 VCM = 0.9
 
 
-def targets(gain):
-    goal = drift.targets(VCM)
-    goal[1:] = VCM + gain * (goal[1:] - VCM)
-    return goal
-
-
 def test_thresholds_on_target_give_no_error():
-    assert np.abs(array.untrimmed_error(targets(0.9), VCM, 0.9)).max() < 1e-12
+    assert np.abs(array.untrimmed_error(drift.targets(VCM, 0.9), VCM, 0.9)).max() < 1e-12
 
 
 def test_fine_targets_scale_with_gain():
     # comparator 15's ideal level is 74 fine units above vcm; the msb's does not scale
-    error = array.untrimmed_error(targets(1.0), VCM, 0.5)
+    error = array.untrimmed_error(drift.targets(VCM, 1.0), VCM, 0.5)
     assert error[15] == pytest.approx(0.5 * 74 * drift.UNIT)
     assert error[0] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("shift", [0.005, -0.005])
 def test_one_slice_off_in_either_direction(shift):
-    levels = targets(0.9)
+    levels = drift.targets(VCM, 0.9)
     levels[7] += shift
     levels[3] -= shift / 2
     error = array.untrimmed_error(levels, VCM, 0.9)
