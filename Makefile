@@ -7,7 +7,8 @@ include rtl/Makefile.cosim
 include layout/Makefile.layout
 
 .PHONY: all system trim drift decision crossings crossing-ff-1v71 crossing-ss-1v89 crossing-tt-cold crossing-tt-hot \
-  trim-samples test pytest signoff
+  crossings-extracted crossing-extracted-ff-1v71 crossing-extracted-ss-1v89 crossing-extracted-tt-cold \
+  crossing-extracted-tt-hot trim-samples test pytest signoff
 all: build/python.stamp netlists cosim layout
 
 build/python.stamp: requirements.txt
@@ -34,6 +35,17 @@ crossing-tt-cold: all
 	signoff sim signoff/gumflash.toml trim --corner tt --at temp=-40 --out build/crossings/tt_cold
 crossing-tt-hot: all
 	signoff sim signoff/gumflash.toml trim --corner tt --at temp=85 --out build/crossings/tt_hot
+
+# the same crossings on the drawn array's extraction, every trim code, both samples
+crossings-extracted: crossing-extracted-ff-1v71 crossing-extracted-ss-1v89 crossing-extracted-tt-cold crossing-extracted-tt-hot
+crossing-extracted-ff-1v71: all
+	signoff sim signoff/cmp_array.toml array -D codes=all --corner ff --at vdd=1.71 --out build/crossings_extracted/ff_1v71
+crossing-extracted-ss-1v89: all
+	signoff sim signoff/cmp_array.toml array -D codes=all --corner ss --at vdd=1.89 --out build/crossings_extracted/ss_1v89
+crossing-extracted-tt-cold: all
+	signoff sim signoff/cmp_array.toml array -D codes=all --corner tt --at temp=-40 --out build/crossings_extracted/tt_cold
+crossing-extracted-tt-hot: all
+	signoff sim signoff/cmp_array.toml array -D codes=all --corner tt --at temp=85 --out build/crossings_extracted/tt_hot
 
 # trim bench over ten mismatch samples at ss, outside signoff and CI
 trim-samples: all

@@ -1,6 +1,8 @@
+import argparse
+
 import numpy as np
 
-from . import array_dc, drift, spice
+from . import array_dc, drift, spice, trim
 
 # the reference's schematic blocks that set Vcal, beside the drawn array
 REFERENCE = ("coarse_ladder", "coarse_ladder_low", "trim_mux")
@@ -8,8 +10,10 @@ MID_CODE = 16
 PROBE_HZ = 10e6
 
 
-# gate-level span of the sweep about vcm, and its step
-SWEEP = (-0.15, 0.35, 0.002)
+# gate-level span of the sweep about vcm, and its step at mid code and at every code;
+# the trim steps need the finer one, since a threshold is read between two points
+SWEEP = (-0.15, 0.35)
+STEP = {"mid": 0.002, "all": 0.0005}
 
 
 def array_lines(run, vcal, latched):
@@ -32,14 +36,16 @@ def array_lines(run, vcal, latched):
     return lines
 
 
-def threshold_deck(run, vcal):
-    """Every slice's dc threshold in one sweep of the bus, which the msb's capacitor node follows."""
+def threshold_deck(run, vcal_sets, step):
+    """Every slice's dc threshold in one sweep of the bus, which the msb's capacitor node follows, for each set of Vcal."""
     vdd, vcm = run["vdd"], run["vdd"] / 2
-    lines = ["* array dc thresholds"] + array_lines(run, vcal, latched=True)
-    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control",
-              f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}"]
-    for k in range(array_dc.SLICES):
-        lines += [f"meas dc level{k} when v(xarray.amp{k})={vdd / 2}", f'echo "level 0 {k} $&level{k}"']
+    lines = ["* array dc thresholds"] + array_lines(run, vcal_sets[0], latched=True)
+    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control"]
+    for index, vcal in enumerate(vcal_sets):
+        lines += [f"alter vtrim{k} dc={level:.6f}" for k, level in enumerate(vcal)]
+        lines.append(f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {step}")
+        for k in range(array_dc.SLICES):
+            lines += [f"meas dc level{k} when v(xarray.amp{k})={vdd / 2}", f'echo "level {index} {k} $&level{k}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -77,14 +83,26 @@ def untrimmed_error(thresholds, vcm, gain):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="dc thresholds of the drawn array")
+    parser.add_argument("--codes", choices=sorted(STEP), default="mid",
+                        help="mid: the untrimmed error at mid code; all: the trim figures from every code")
+    codes = parser.parse_args().codes
     run = spice.corner()
     # the drawn array comes extracted in the netlist, so no level of spice/ is included
     run["includes"] = [spice.ROOT / f"build/xschem/{cell}.spice" for cell in REFERENCE]
     vcm = run["vdd"] / 2
     levels = array_dc.trim_levels(run)
-    vcal = [levels[array_dc.ladder_of(k), MID_CODE] for k in range(array_dc.SLICES)]
-    log = spice.run(threshold_deck(run, vcal), run["folder"] / "thresholds", "thresholds", minutes=10)
-    thresholds = spice.echoed(log, "level", (1, array_dc.SLICES), "thresholds")[0]
+    # mid code alone, or every code with mid code in its row
+    chosen = range(array_dc.CODES) if codes == "all" else [MID_CODE]
+    vcal_sets = [[levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)] for code in chosen]
+    log = spice.run(threshold_deck(run, vcal_sets, STEP[codes]), run["folder"] / "thresholds", "thresholds",
+                    minutes=60 if codes == "all" else 10)
+    found = spice.echoed(log, "level", (len(chosen), array_dc.SLICES), "thresholds")
+    if codes == "all":
+        trim.report(found, run["vdd"])
+        np.savetxt(run["folder"] / "trim_levels.txt", found, fmt="%.6f")
+    mid = list(chosen).index(MID_CODE)
+    thresholds, vcal = found[mid], vcal_sets[mid]
     shared, bus = capacitance(run, "a1"), capacitance(run, "bus")
     gain = sharing_gain(shared, bus)
     error = untrimmed_error(thresholds, vcm, gain)

@@ -9,7 +9,7 @@ namespace eval top {
     variable root [file dirname $::layout_dir]
     # slice row
     variable pitch 7.82
-    variable row_y 46.0
+    variable row_y 48.5
     variable msb_x 35.33
     # msb and its dummy stand apart from the end cells, where the preset rail changes net
     variable gap 1.5
@@ -197,7 +197,7 @@ proc top::draw {} {
     # switches' gate lines. The bus track runs only under the fine slices, away from
     # their outputs and clocks, which lie at the top of the row.
     set axis [expr {($x_end_left + $x_end_right + $end_w) / 2}]
-    foreach {name depth} {bus 1.0 a 2.0 rb 3.0 s2b_jog 3.8 s1b_jog 4.6 sw 11.65} {
+    foreach {name depth} {bus 1.0 a 2.0 rb 3.0 s2b_jog 3.8 s1b_jog 4.6 sw 14.15} {
         set y_$name [expr {$row_y - $depth}]
     }
     foreach {name depth} {s1 0.75 s1b 1.55 r 2.35 s2 3.15 s2b 3.95 vcm 4.75} {
@@ -227,7 +227,7 @@ proc top::draw {} {
     place fold_switch xs1 $x_s1 $y_sw
     place reset_switch xreset $x_reset $y_sw
     place fold_switch xs2 $x_s2 $y_sw $fold_w
-    set y_pin [expr {$y_sw + 2.69}]
+    set y_pin [expr {$y_sw + 3.69}]
     # bus side of S1, reset and S2 up to the bus track
     set x_b1 [expr {$x_s1 + $fold_w + 0.5}]
     rect metal2 [expr {$x_s1 + $fold_w - 0.1}] [expr {$y_pin - 0.16}] [expr {$x_b1 + 0.1}] [expr {$y_pin + 0.16}]
@@ -263,12 +263,12 @@ proc top::draw {} {
         column $xg $y_low $y_sw 0.32
         via2 $xg $y_low
     }
-    column $gr [expr {$y_sw + 5.75}] $y_rb 0.32
+    column $gr [expr {$y_sw + 7.75}] $y_rb 0.32
     via2 $gr $y_rb
     set x_s1b [expr {$x_s1 - 1.0}]
     set x_s2b [expr {$x_s2 + $fold_w + 1.0}]
     foreach {xg x_down y_jog y_end} [list $g1 $x_s1b $y_s1b_jog $y_s1b $g2 $x_s2b $y_s2b_jog $y_s2b] {
-        column $xg [expr {$y_sw + 6.25}] $y_jog 0.32
+        column $xg [expr {$y_sw + 8.75}] $y_jog 0.32
         via2 $xg $y_jog
         track [expr {min($xg, $x_down) - 0.2}] [expr {max($xg, $x_down) + 0.2}] $y_jog
         via2 $x_down $y_jog
@@ -277,7 +277,7 @@ proc top::draw {} {
     }
     # rails across the gaps between the three switches
     rect metal1 $x_s1 $y_sw [expr {$x_s2 + $fold_w}] [expr {$y_sw + 0.48}]
-    rect metal1 [expr {$x_s1 + $fold_w}] [expr {$y_sw + 5.15}] $x_s2 [expr {$y_sw + 6.13}]
+    rect metal1 [expr {$x_s1 + $fold_w}] [expr {$y_sw + 7.15}] $x_s2 [expr {$y_sw + 8.63}]
 
     # Fold and preset logic left of the msb, mirrored so that amp0 enters on the side
     # that faces the msb, whose amp output reaches it over the row's top.
@@ -394,9 +394,11 @@ proc top::draw {} {
     }
 
     # Phases on met4 under everything, each switch's gates down to them on met3.
+    # No phase runs beside its complement, because the other pair stays static in
+    # either mode and so shields it.
     set trunk(phi_si) 0.6
-    set trunk(phi_sib) 1.3
-    set trunk(phi_sc) 2.0
+    set trunk(phi_sc) 1.3
+    set trunk(phi_sib) 2.0
     set trunk(phi_scb) 2.7
     set y_vdd_trunk 3.6
     set y_vss_trunk 4.7
@@ -476,9 +478,9 @@ proc top::draw {} {
     via1 $lx(vss) [expr {$row_y + 0.24}]
     # switches' rails to the left straps
     rect metal1 [expr {$x_vss_left - 0.4}] $y_sw $x_s1 [expr {$y_sw + 0.48}]
-    rect metal1 [expr {$x_vdd_left - 0.4}] [expr {$y_sw + 5.65}] $x_s1 [expr {$y_sw + 6.13}]
+    rect metal1 [expr {$x_vdd_left - 0.4}] [expr {$y_sw + 8.15}] $x_s1 [expr {$y_sw + 8.63}]
     via1 $x_vss_left [expr {$y_sw + 0.24}]
-    via1 $x_vdd_left [expr {$y_sw + 5.89}]
+    via1 $x_vdd_left [expr {$y_sw + 8.39}]
     # sampling switches' supplies to the straps at their sides
     foreach y_switch [list $y_low_switch $y_high_switch] {
         rect metal1 [expr {$x_vss_left - 0.4}] $y_switch $x_sample1 [expr {$y_switch + 0.48}]

@@ -188,12 +188,12 @@ proc frontend::tgate {name far bus wn wp lp} {
 
 # b, the bus side, is the shared drain on the right edge; a mirrored copy is the twin
 proc fold_switch_cell {name} {
-    return [frontend::tgate $name a b 1 1.5 0.35]
+    return [frontend::tgate $name a b 2 3 0.35]
 }
 
 # a, the bus side, is the shared drain on the right edge
 proc reset_switch_cell {name} {
-    return [frontend::tgate $name b a 1 1 0.35]
+    return [frontend::tgate $name b a 2 2 0.35]
 }
 
 proc frontend::slot {s} {

@@ -54,16 +54,18 @@ xcompensate out step sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
 
 * b is the bus side, the shared drain of two fingers
 .subckt fold_switch a b on onb vdd vss
-* 4.5 kohm with xpmos at vcm, ss cold
-xnmos b on a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* 3.7 kohm alone at vcm + 0.25 V, ss cold
-xpmos b onb a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* 2.5 kohm with xpmos at vcm, ss cold: the drawn bus carries about 105 fF and must
+* settle before the fine slices' preset releases
+xnmos b on a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 1.8 kohm with xnmos at vcm + 0.25 V, ss cold
+xpmos b onb a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends fold_switch
 
 * a is the bus side, the shared drain of two fingers
 .subckt reset_switch a b on onb vdd vss
-* 5.0 kohm with xpmos at vcm, ss cold
-xnmos a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* 2.9 kohm with xpmos at vcm, ss cold, drawn with the fold switches' nmos so that
+* the three cells' pins line up
+xnmos a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * pulls the bus down from vcm + 0.25 V
-xpmos a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpmos a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends reset_switch

@@ -102,11 +102,11 @@ C {sky130_stdcells/inv_1.sym} 1550 -1100 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 1510 -1100 0 0 {name=l44 lab=cal}
 C {devices/lab_pin.sym} 1590 -1100 0 1 {name=l45 lab=cal_b}
 T {smallest: static in a run} 1510 -1070 0 0 0.25 0.25 {}
-C {sky130_stdcells/nor2_4.sym} 1550 -900 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_8.sym} 1550 -900 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1490 -920 0 0 {name=l46 lab=sample_b}
 C {devices/lab_pin.sym} 1490 -880 0 0 {name=l47 lab=cal}
 C {devices/lab_pin.sym} 1610 -900 0 1 {name=l48 lab=phi_si}
-T {input bootstrap, 40 fF} 1510 -870 0 0 0.25 0.25 {}
+T {input bootstrap, 40 fF and 50 fF of trunk} 1510 -870 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_2.sym} 1550 -700 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1490 -720 0 0 {name=l49 lab=sample_b}
 C {devices/lab_pin.sym} 1490 -680 0 0 {name=l50 lab=cal}
@@ -116,11 +116,11 @@ C {sky130_stdcells/inv_8.sym} 1550 -500 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1510 -500 0 0 {name=l52 lab=input_b}
 C {devices/lab_pin.sym} 1590 -500 0 1 {name=l53 lab=phi_sib}
 T {input pmos switches, 40 fF} 1510 -470 0 0 0.25 0.25 {}
-C {sky130_stdcells/nor2_4.sym} 1550 -300 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_8.sym} 1550 -300 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1490 -320 0 0 {name=l54 lab=sample_b}
 C {devices/lab_pin.sym} 1490 -280 0 0 {name=l55 lab=cal_b}
 C {devices/lab_pin.sym} 1610 -300 0 1 {name=l56 lab=phi_sc}
-T {reference bootstrap, 40 fF} 1510 -270 0 0 0.25 0.25 {}
+T {reference bootstrap, 40 fF and 50 fF of trunk} 1510 -270 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_2.sym} 1550 -100 0 0 {name=x24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1490 -120 0 0 {name=l57 lab=sample_b}
 C {devices/lab_pin.sym} 1490 -80 0 0 {name=l58 lab=cal_b}
