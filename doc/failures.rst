@@ -342,7 +342,8 @@ The signoff run of signoff/gumflash.toml at revision 049c199, outside CI, put th
 The decision bench at ss on the same extraction put the msb at −28.1 mV and comparators 1, 8 and 15 at +29.1, +30.0 and +31.1 mV, at the edge of its search, with the sampling pedestal on Cs1 at −6.0, −31.8 and −46.1 mV at their levels, where the schematic gives −0.2 to +0.3 mV. The bootstrapped reference switch therefore no longer tracks Cs1 at ss cold on the drawn array, by more the higher the level.
 A transient of the same bench at ss on the extraction, with the fine source 150 mV above vcm, shows why. When phi_sc rises, the bootstrap capacitor's top plate, charged to 1.71 V, shares its charge with the boost node and settles at 1.34 V, and boost stays between 1.32 and 1.41 V from 1.75 to 0.75 ns before the sampling edge, within 4.4 ns of tracking. xinput, whose gate is boost, then has about 0.35 V of gate drive over an input near 1.0 V, below its threshold at ss cold, so the bottom plate stays within 0.1 V of vss and the switch is not bootstrapped. It lifts only in the last nanosecond, and Cs1 moved from 100 to 104 mV over the phase instead of to 154 mV. The extraction adds about 10 fF of wire to the boost node (3.3 fF of it from phi_scb) and 7 fF across the capacitor's plates, against 133 fF of bootstrap capacitance.
 The same transient on the schematic array shows phi_sc rising within 0.25 ns and boost reaching 2.34 V, while on the extraction phi_sc takes about 1.25 ns to rise. The drawn phase trunks along the array's bottom edge carry 42 to 58 fF of wire each, against the 40 fF of gates that clock_gen's nor2_4 was sized for, and phi_sc runs beside phi_scb, which falls as it rises.
-With nor2_8 for phi_si and phi_sc in clock_gen, the decision bench at ss on the extraction put the pedestal on Cs1 at +0.8, −2.5 and −9.4 mV at comparators 1, 8 and 15, but those comparators still decided at the edge of its search, the msb at −24.2 mV and the early latch at −16.0 mV. At tt it moved little (the msb +1.03, the early latch −3.99, comparators 1, 8 and 15 at +0.29, +8.77 and +11.26 mV). That change was not taken into the product, since it does not make the converter convert at ss and no system run has been made with it.
+With nor2_8 for phi_si and phi_sc in clock_gen, the decision bench at ss on the extraction put the pedestal on Cs1 at +0.8, −2.5 and −9.4 mV at comparators 1, 8 and 15, but those comparators still decided at the edge of its search, the msb at −24.2 mV and the early latch at −16.0 mV. At tt it moved little (the msb +1.03, the early latch −3.99, comparators 1, 8 and 15 at +0.29, +8.77 and +11.26 mV).
+The phase trunks now run in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase lies beside its complement, and in each mode the pair between them is static. With that order and the nor2_8 drivers, the same bench at ss put the pedestal at +1.43, +0.10 and −3.54 mV, and both are in the product. The fine comparators, the msb and the early latch at ss still decide at the edge of the search, as on the schematic.
 What remains at ss is the fine comparators' own clocked offset, which on the schematic with the present preset gates also runs to the edge of the search (The decision that calibration trims, in the README). The sampling fix is stronger phase drivers or phase trunks apart from their complements, and more bootstrap capacitance against the boost node's load.
 The same bench on a drawing with the first change only (parallel fold gates, the minimum preset gates) gave the msb at −24.2 mV and comparators 1, 8 and 15 at +15.5, +33.2 and +36.7 mV with pedestals of −2.8, −28.6 and −43.3 mV, so the preset drivers do not cause it.
 On the schematic at ss the two preset drivers cost margin. With the first change only the decision bench gave the early latch at +0.33 mV and comparators 1, 8 and 15 at +12.4, +39.1 and +7.9 mV. With the msb's buf_4 added, the early latch moved to +16.0 mV, and with the fine preset's and2b_4 as well, comparators 1 and 15 moved to +32.8 and +40.2 mV. An and2b_2 for the fine preset gave +16.5 and +32.8 mV, and an and2_2 for the msb's preset the same +16.0 mV on the early latch. A sharper preset release kicks the slow gain stages at ss cold harder, while on the extraction at tt the minimum gates are too slow for their wire. Both drivers stay, because the product is the drawn array and they mend tt there.
@@ -352,3 +353,47 @@ The array bench's sweep stalls at tt and −40 C on one sample
 
 At the crossing runs outside CI the array bench met its row at ff and 1.71 V (63.21 and 70.65 mV), ss and 1.89 V (39.45 and 42.08 mV) and tt and 85 C (39.56 and 40.57 mV), and at tt and −40 C sample 1 gave 44.93 mV.
 Sample 2's sweep at tt and −40 C ran past signoff's ten minutes twice, once on a machine loaded by CI and once alone, while the same sweep at ss and −40 C finishes in under a minute. Its cause is not found yet.
+
+The fold switch settled the drawn bus too slowly
+------------------------------------------------
+
+A transient of the decision bench's deck on the extraction, with the fine source 150 mV above vcm, timed each edge after clk fell. At tt the fold select crossed half supply 0.22 ns after phi_f and the fine comparators' preset released 0.60 ns later, when the bus had covered 74% of its step. At ss the select came 0.63 ns after phi_f, the release 0.55 ns after that, and the bus had covered 39%. The fold switch, 4.5 kΩ at vcm at ss cold, was sized for the schematic's estimated bus and not for the 105 fF that the extraction carries.
+Copies of the extracted netlist, outside the product, tried each suspect with the decision bench at tt, from comparators 1, 8 and 15 at +1.65, +7.89 and +10.62 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the copy
+     - 1
+     - 8
+     - 15
+   * - each fold switch device doubled
+     - +0.15
+     - +4.05
+     - +4.27
+   * - the 2.8 fF from the preset rail to the bus removed
+     - −0.74
+     - +4.14
+     - +4.86
+   * - both
+     - −0.64
+     - +2.69
+     - +1.75
+   * - both, and the 0.24 fF from the preset rail to each x removed
+     - +16.61
+     - +27.51
+     - +13.38
+
+The last row shows that the rail's coupling onto x now takes back part of the charge that M6 leaves there, so the rail cannot simply be moved away.
+The preset rail on met4 inside the comparators cut its coupling to the bus to 1.03 fF, but put 9 fF between it and the msb's preset track on the same layer, and the bench moved to +2.78, +11.11 and +9.77 mV. It was not kept.
+The fold and reset switches are now drawn at twice the finger width, 2.5 kΩ at vcm at ss cold for the fold switch, and the array is 2.5 µm taller. On that extraction the bench gives comparators 1, 8 and 15 at +1.03, +4.24 and +4.16 mV at tt and +9.06, +2.92 and +2.45 mV at ff, where they were +5.62, +2.44 and +5.62 mV, and the msb at ff moved from +10.75 to +13.98 mV. The switches' channels load the bus, and the charge-sharing gain in that bench fell from 0.892 to 0.875 at tt and from 0.869 to 0.844 at ff.
+
+
+A gain stage matched to the output latch did not mend ss
+--------------------------------------------------------
+
+The output latch's D input drives an inverter of a pfet_01v8_hvt and an nfet_01v8, both 0.42 by 0.15 µm, while the gain stage is a pfet_01v8 and an nfet_01v8 of 0.42 by 0.5 µm, so their switching points part over the corners.
+A trial outside the product made the fine comparators' gain stage a copy of that inverter, and the msb's M4 and the early inverter's pmos pfet_01v8_hvt at their own sizes.
+On the schematic the decision bench at ss moved comparators 1 and 15 from +32.32 and +35.48 mV to −1.90 and +9.80 mV, but comparator 8, whose M3 is the narrowest, stayed at the edge of the search, and at tt comparators 1, 8 and 15 read +2.96, +0.87 and −0.90 mV. The trim bench at ss gave a largest step of 0.4985 LSB, against 0.4980 before.
+On its extraction the early latch at tt ran to the edge of its search, and at ss one warm-up sample did not fold, so the trial was not taken in.
+A transient of slice 8 on the extraction before the fold switches doubled, at ss, shows why the fine comparators stay slow there. With about 20 mV of overdrive its x moved 11 mV in the 2.4 ns between the preset's release and the latch clock, since M3 at 0.51 V of Vcal holds the first stage in weak inversion at ss cold.

@@ -86,9 +86,9 @@ The comparator array is drawn in Magic by layout/cmp_array.tcl from the kit's de
 
 The comparators stand in one row at the top, in one orientation: the msb, an end cell, comparators 1 to 15 at a pitch of 7.82 µm, an end cell and the msb's dummy. The end cells hold dummy copies of a fine comparator's M1, M2 and M3 with every terminal on its rail, so that comparators 1 and 15 see the same neighbours as the others. The msb and its dummy, four fingers of each device and 13.34 µm wide, stand 1.5 µm from the end cells, where the preset rail changes from the msb's to the fine comparators'. In every comparator M2 and M3 sit side by side in the same orientation with their diffusions' tops aligned, the input devices at the bottom of the cell and the latch at the top, so that the bus enters at the bottom and Vcal, the decision and the clocks stay at the top. Vcal and the decision leave each comparator upward on met2 to the array's top edge, and the dummy's Vcal, which is the msb's, crosses the row on met4 6 µm above it, away from the clock rail.
 
-The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 90 µm to S1 and S2, the fine comparators' preset about 120 µm along the row and the msb's preset about 140 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom.
+The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 90 µm to S1 and S2, the fine comparators' preset about 120 µm along the row and the msb's preset about 140 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase runs beside its complement, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom. The fold and reset switches are transmission gates of two 2 µm nmos and two 3 µm (fold) or 2 µm (reset) pmos fingers, so that the fold settles the drawn bus's 105 fF before the fine comparators' preset releases (doc/failures.rst).
 
-The array is 13314 µm² with 1225 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision 049c199).
+The array is 13798 µm² with 1233 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision dc9453d).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -194,17 +194,18 @@ The bootstrapped sampling switch's turn-off charge on Cs1 is cancelled by a 6 fF
 
 The early msb latch reads amp0 through an inverter of the msb's gain stage sizes, which switches where amp0 is held, so that it resolves 0.7 ns after sampling.
 
-The clocked decision less the dc threshold, in mV at the gate, from the decision bench at revision 049c199 with every Vcal at mid code and nominal devices, on the schematic array (`make decision CORNER=tt|ss|ff`) and on the drawn array's extraction (`--array`):
+The clocked decision less the dc threshold, in mV at the gate, from the decision bench at revision dc9453d with every Vcal at mid code and nominal devices, on the schematic array (`make decision CORNER=tt|ss|ff`) and on the drawn array's extraction (`--array`):
 
 | Comparator | tt, schematic | tt, drawn | ss, schematic | ss, drawn | ff, schematic | ff, drawn |
 |---|---|---|---|---|---|---|
-| msb | +1.08 | +0.39 | −0.00 | −28.10 | −0.63 | +10.75 |
-| early msb latch, 0.7 ns after sampling | −1.50 | −3.99 | +16.00 | −0.01 | −0.00 | −1.99 |
-| 1 | +1.10 | −0.16 | +32.78 | +29.09 | −2.31 | +5.62 |
-| 8 | −4.59 | +7.33 | +39.02 | +29.98 | −7.50 | +2.44 |
-| 15 | −1.83 | +10.15 | +40.18 | +31.12 | −2.00 | +5.62 |
+| msb | +2.29 | +2.24 | −0.00 | −24.24 | −1.18 | +13.98 |
+| early msb latch, 0.7 ns after sampling | −4.24 | −1.99 | +16.00 | −16.03 | +3.00 | −0.01 |
+| 1 | +4.08 | +1.03 | +32.32 | +29.62 | +5.21 | +9.06 |
+| 8 | +2.48 | +4.24 | +37.89 | +31.28 | +3.99 | +2.92 |
+| 15 | −0.92 | +4.16 | +35.48 | +33.39 | +1.57 | +2.45 |
 
-At ss the fine comparators on both arrays decide at the edge of the bench's ±32 mV search, so their figures are bounds.
+At ss the fine comparators on both arrays, and the early latch and the msb on the drawn one, decide at the edge of the bench's search, so their figures are bounds.
+At revision 049c199, before the fold and reset switches doubled, the drawn array gave the msb at +0.39, −28.10 and +10.75 mV at tt, ss and ff, the early latch at −3.99, −0.01 and −1.99 mV and comparators 1, 8 and 15 at −0.16, +7.33 and +10.15 mV at tt and +5.62, +2.44 and +5.62 mV at ff.
 The same bench at revision 383a945, before the fold and preset gates grew, gave on the schematic the msb at −0.99, −0.00 and −0.49 mV, the early latch at +0.66, +0.33 and +1.33 mV and comparators 1, 8 and 15 at −0.15, −1.48 and −3.00 mV at tt, +12.06, +30.33 and +7.03 mV at ss and +4.97, +4.69 and +1.91 mV at ff. The stronger preset gates mend tt on the drawn array and cost margin at ss on the schematic (doc/failures.rst).
 Only the msb and the early latch meet the 0.75 mV that the linearity stacks allow, each at some corners on each array, and the fine comparators miss it everywhere.
 A fine comparator's preset parks its gain stage at that stage's own switching point, while its output latch decides at another, about 0.73 V at ss against 0.68 V.
