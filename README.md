@@ -239,6 +239,7 @@ These run outside CI:
 |---|---|
 | `make trim CORNER=tt` | the trim bench at one corner |
 | `make -j4 crossings` | the trim bench at ff and 1.71 V, ss and 1.89 V, tt and −40 C, tt and 85 C |
+| `make -j8 crossings-extracted` | the array bench at every trim code on the drawn array's extraction, both samples, at the same four crossings |
 | `make trim-samples` | the trim bench over ten mismatch samples at ss |
 | `make decision CORNER=tt` | each comparator's clocked decision against its dc threshold |
 | `python3 -m gumflash.decision --corner tt --array build/extracted/cmp_array.spice` | the same on the drawn array, after `signoff extract signoff/cmp_array.toml cmp_array` |
