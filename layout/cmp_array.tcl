@@ -197,9 +197,11 @@ proc top::draw {} {
     # switches' gate lines. The bus track runs only under the fine slices, away from
     # their outputs and clocks, which lie at the top of the row.
     set axis [expr {($x_end_left + $x_end_right + $end_w) / 2}]
-    foreach {name depth} {bus 1.0 a 2.0 rb 3.0 s2b_jog 3.8 s1b_jog 4.6 sw 14.15} {
+    foreach {name depth} {bus 1.0 a 2.0 rb 3.0 s2b_jog 3.8 s1b_jog 4.6} {
         set y_$name [expr {$row_y - $depth}]
     }
+    # the switches' tops 0.8 um under the lowest jog
+    set y_sw [expr {$y_s1b_jog - 0.8 - [dict get $cell(fold) height]}]
     foreach {name depth} {s1 0.75 s1b 1.55 r 2.35 s2 3.15 s2b 3.95 vcm 4.75} {
         set y_$name [expr {$y_sw - $depth}]
     }
@@ -227,7 +229,12 @@ proc top::draw {} {
     place fold_switch xs1 $x_s1 $y_sw
     place reset_switch xreset $x_reset $y_sw
     place fold_switch xs2 $x_s2 $y_sw $fold_w
-    set y_pin [expr {$y_sw + 3.69}]
+    lassign [dict get $cell(fold) b] - - b0 - b1
+    set y_pin [expr {$y_sw + ($b0 + $b1) / 2}]
+    set fold_h [dict get $cell(fold) height]
+    set reset_h [dict get $cell(reset) height]
+    lassign [dict get $cell(fold) vdd] - - fold_vdd0 - fold_vdd1
+    lassign [dict get $cell(reset) vdd] - - reset_vdd0
     # bus side of S1, reset and S2 up to the bus track
     set x_b1 [expr {$x_s1 + $fold_w + 0.5}]
     rect metal2 [expr {$x_s1 + $fold_w - 0.1}] [expr {$y_pin - 0.16}] [expr {$x_b1 + 0.1}] [expr {$y_pin + 0.16}]
@@ -263,12 +270,12 @@ proc top::draw {} {
         column $xg $y_low $y_sw 0.32
         via2 $xg $y_low
     }
-    column $gr [expr {$y_sw + 7.75}] $y_rb 0.32
+    column $gr [expr {$y_sw + $reset_h}] $y_rb 0.32
     via2 $gr $y_rb
     set x_s1b [expr {$x_s1 - 1.0}]
     set x_s2b [expr {$x_s2 + $fold_w + 1.0}]
     foreach {xg x_down y_jog y_end} [list $g1 $x_s1b $y_s1b_jog $y_s1b $g2 $x_s2b $y_s2b_jog $y_s2b] {
-        column $xg [expr {$y_sw + 8.75}] $y_jog 0.32
+        column $xg [expr {$y_sw + $fold_h}] $y_jog 0.32
         via2 $xg $y_jog
         track [expr {min($xg, $x_down) - 0.2}] [expr {max($xg, $x_down) + 0.2}] $y_jog
         via2 $x_down $y_jog
@@ -277,7 +284,7 @@ proc top::draw {} {
     }
     # rails across the gaps between the three switches
     rect metal1 $x_s1 $y_sw [expr {$x_s2 + $fold_w}] [expr {$y_sw + 0.48}]
-    rect metal1 [expr {$x_s1 + $fold_w}] [expr {$y_sw + 7.15}] $x_s2 [expr {$y_sw + 8.63}]
+    rect metal1 [expr {$x_s1 + $fold_w}] [expr {$y_sw + $reset_vdd0}] $x_s2 [expr {$y_sw + $fold_vdd1}]
 
     # Fold and preset logic left of the msb, mirrored so that amp0 enters on the side
     # that faces the msb, whose amp output reaches it over the row's top.
@@ -478,9 +485,9 @@ proc top::draw {} {
     via1 $lx(vss) [expr {$row_y + 0.24}]
     # switches' rails to the left straps
     rect metal1 [expr {$x_vss_left - 0.4}] $y_sw $x_s1 [expr {$y_sw + 0.48}]
-    rect metal1 [expr {$x_vdd_left - 0.4}] [expr {$y_sw + 8.15}] $x_s1 [expr {$y_sw + 8.63}]
+    rect metal1 [expr {$x_vdd_left - 0.4}] [expr {$y_sw + $fold_vdd0}] $x_s1 [expr {$y_sw + $fold_vdd1}]
     via1 $x_vss_left [expr {$y_sw + 0.24}]
-    via1 $x_vdd_left [expr {$y_sw + 8.39}]
+    via1 $x_vdd_left [expr {$y_sw + ($fold_vdd0 + $fold_vdd1) / 2}]
     # sampling switches' supplies to the straps at their sides
     foreach y_switch [list $y_low_switch $y_high_switch] {
         rect metal1 [expr {$x_vss_left - 0.4}] $y_switch $x_sample1 [expr {$y_switch + 0.48}]
