@@ -71,8 +71,17 @@ proc top::slice_parameters {} {
     set text [read $file]
     close $file
     set found {}
+    # defaults from the symbol's template, which the netlister also uses
+    set file [open $root/xschem/cmp_slice.sym]
+    regexp {template="name=\S+ ([^"]*)"} [read $file] -> template
+    close $file
+    set defaults {}
+    foreach pair $template {
+        lassign [split $pair =] key value
+        dict set defaults $key $value
+    }
     foreach {line name values} [regexp -all -inline -line {^x(msb|c\d+) (?:\S+ ){8}cmp_slice (.*)$} $text] {
-        set parameters {wn 0.5 l3 1.0 fingers 1 wgn 0.42 wgp 0.42 lg 0.5}
+        set parameters $defaults
         foreach pair $values {
             lassign [split $pair =] key value
             dict set parameters $key $value

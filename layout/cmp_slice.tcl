@@ -225,7 +225,7 @@ proc ::cmp_slice_lib::flipped_cell {cell name x} {
     move to [format %.3fum [expr {$x + $a}]] [format %.3fum [expr {$y_vdd - 0.24}]]
 }
 
-proc cmp_slice_cell {name wp lp w3 {wn 0.5} {l3 1.0} {fingers 1} {wgn 0.42} {wgp 0.42} {lg 0.5}} {
+proc cmp_slice_cell {name wp lp w3 wn l3 fingers wgn wgp lg} {
     return [::cmp_slice_lib::slice $name $wp $lp $w3 $wn $l3 $fingers $wgn $wgp $lg]
 }
 
