@@ -1,6 +1,7 @@
 import argparse
 
 import numpy as np
+from scipy import interpolate, optimize
 
 from . import array_dc, drift, spice, trim
 
@@ -10,10 +11,8 @@ MID_CODE = 16
 PROBE_HZ = 10e6
 
 
-# gate-level span of the sweep about vcm, and its step at mid code and at every code;
-# the trim steps need the finer one, since a threshold is read between two points
-SWEEP = (-0.15, 0.35)
-STEP = {"mid": 0.002, "all": 0.0005}
+# gate-level span of the sweep about vcm, and its step
+SWEEP = (-0.15, 0.35, 0.002)
 
 
 def array_lines(run, vcal, latched):
@@ -36,18 +35,62 @@ def array_lines(run, vcal, latched):
     return lines
 
 
-def threshold_deck(run, vcal_sets, step):
-    """Every slice's dc threshold in one sweep of the bus, which the msb's capacitor node follows, for each set of Vcal."""
+def threshold_deck(run, vcal):
+    """Every slice's dc threshold in one sweep of the bus, which the msb's capacitor node follows."""
     vdd, vcm = run["vdd"], run["vdd"] / 2
-    lines = ["* array dc thresholds"] + array_lines(run, vcal_sets[0], latched=True)
-    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control"]
-    for index, vcal in enumerate(vcal_sets):
-        lines += [f"alter vtrim{k} dc={level:.6f}" for k, level in enumerate(vcal)]
-        lines.append(f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {step}")
-        for k in range(array_dc.SLICES):
-            lines += [f"meas dc level{k} when v(xarray.amp{k})={vdd / 2}", f'echo "level {index} {k} $&level{k}"']
+    lines = ["* array dc thresholds"] + array_lines(run, vcal, latched=True)
+    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control",
+              f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}"]
+    for k in range(array_dc.SLICES):
+        lines += [f"meas dc level{k} when v(xarray.amp{k})={vdd / 2}", f'echo "level 0 {k} $&level{k}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def code_sweep_deck(run, vcal_sets):
+    """A sweep of the bus, which the msb's capacitor node follows, for each set of Vcal, every amp output written out."""
+    vcm = run["vdd"] / 2
+    lines = ["* array dc thresholds at every code"] + array_lines(run, vcal_sets[0], latched=True)
+    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control",
+              "set wr_singlescale"]
+    amps = " ".join(f"v(xarray.amp{k})" for k in range(array_dc.SLICES))
+    for index, vcal in enumerate(vcal_sets):
+        lines += [f"alter vtrim{k} dc={level:.6f}" for k, level in enumerate(vcal)]
+        lines += [f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}", f"wrdata code{index}.txt {amps}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(levels, amp, target):
+    """The level at which amp first crosses target, from a cubic through the four points about the crossing.
+
+    The sweep's 2 mV step is coarser than the slices' transition, so a straight line
+    between two points would misplace the threshold by a few tenths of a millivolt.
+    """
+    levels, amp = np.asarray(levels, dtype=float), np.asarray(amp, dtype=float)
+    above = amp > target
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if len(changes) == 0:
+        raise ValueError(f"amp does not cross {target} V in the sweep")
+    i = changes[0]
+    low, high = max(i - 1, 0), min(i + 3, len(levels))
+    cubic = interpolate.CubicSpline(levels[low:high], amp[low:high] - target)
+    return float(optimize.brentq(cubic, levels[i], levels[i + 1]))
+
+
+def code_thresholds(run, levels):
+    """Every slice's threshold at every code, from one sweep of the bus a code."""
+    folder = run["folder"] / "codes"
+    vcal_sets = [[levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)] for code in range(array_dc.CODES)]
+    spice.run(code_sweep_deck(run, vcal_sets), folder, "codes", minutes=80)
+    found = np.full((array_dc.CODES, array_dc.SLICES), np.nan)
+    for code in range(array_dc.CODES):
+        data = np.loadtxt(folder / f"code{code}.txt", ndmin=2)
+        if data.shape[1] != array_dc.SLICES + 1:
+            raise spice.SimulationError(f"code{code}.txt has {data.shape[1]} columns, expected {array_dc.SLICES + 1}")
+        for k in range(array_dc.SLICES):
+            found[code, k] = crossing(data[:, 0], data[:, k + 1], run["vdd"] / 2)
+    return found
 
 
 def capacitance_deck(run, node):
@@ -84,7 +127,7 @@ def untrimmed_error(thresholds, vcm, gain):
 
 def main():
     parser = argparse.ArgumentParser(description="dc thresholds of the drawn array")
-    parser.add_argument("--codes", choices=sorted(STEP), default="mid",
+    parser.add_argument("--codes", choices=("mid", "all"), default="mid",
                         help="mid: the untrimmed error at mid code; all: the trim figures from every code")
     codes = parser.parse_args().codes
     run = spice.corner()
@@ -92,17 +135,13 @@ def main():
     run["includes"] = [spice.ROOT / f"build/xschem/{cell}.spice" for cell in REFERENCE]
     vcm = run["vdd"] / 2
     levels = array_dc.trim_levels(run)
-    # mid code alone, or every code with mid code in its row
-    chosen = range(array_dc.CODES) if codes == "all" else [MID_CODE]
-    vcal_sets = [[levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)] for code in chosen]
-    log = spice.run(threshold_deck(run, vcal_sets, STEP[codes]), run["folder"] / "thresholds", "thresholds",
-                    minutes=60 if codes == "all" else 10)
-    found = spice.echoed(log, "level", (len(chosen), array_dc.SLICES), "thresholds")
+    vcal = [levels[array_dc.ladder_of(k), MID_CODE] for k in range(array_dc.SLICES)]
+    log = spice.run(threshold_deck(run, vcal), run["folder"] / "thresholds", "thresholds", minutes=10)
+    thresholds = spice.echoed(log, "level", (1, array_dc.SLICES), "thresholds")[0]
     if codes == "all":
+        found = code_thresholds(run, levels)
         trim.report(found, run["vdd"])
         np.savetxt(run["folder"] / "trim_levels.txt", found, fmt="%.6f")
-    mid = list(chosen).index(MID_CODE)
-    thresholds, vcal = found[mid], vcal_sets[mid]
     shared, bus = capacitance(run, "a1"), capacitance(run, "bus")
     gain = sharing_gain(shared, bus)
     error = untrimmed_error(thresholds, vcm, gain)

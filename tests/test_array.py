@@ -37,3 +37,28 @@ def test_sharing_gain():
 def test_missing_or_garbled_thresholds_fail(levels):
     with pytest.raises(ValueError):
         array.untrimmed_error(levels, VCM, 0.9)
+
+
+SWEEP = np.arange(0.75, 1.25, 0.002)
+
+
+@pytest.mark.parametrize("threshold", [0.9, 0.9013, 1.10171])
+def test_crossing_between_sweep_points(threshold):
+    # a transition sharper than the sweep's step, as a slice's amp output is
+    amp = 0.9 + 0.9 * np.tanh((SWEEP - threshold) / 0.002)
+    assert array.crossing(SWEEP, amp, 0.9) == pytest.approx(threshold, abs=5e-5)
+
+
+def test_crossing_of_a_falling_output():
+    amp = 0.9 - 0.9 * np.tanh((SWEEP - 0.9513) / 0.003)
+    assert array.crossing(SWEEP, amp, 0.9) == pytest.approx(0.9513, abs=5e-5)
+
+
+def test_crossing_takes_the_first_of_two():
+    amp = 0.9 + 0.9 * np.tanh((SWEEP - 0.85) / 0.002) - 1.8 * (SWEEP > 1.0)
+    assert array.crossing(SWEEP, amp, 0.9) == pytest.approx(0.85, abs=5e-5)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ValueError):
+        array.crossing(SWEEP, np.full(len(SWEEP), 0.2), 0.9)
