@@ -23,33 +23,34 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
 The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
-The table below is from `signoff run signoff/gumflash.toml` at revision 049c199, outside CI, with the two samples in each cell. The clean-clone CI run at revision 758b473, which changed only documents, printed the same figures.
+The table below is from the clean-clone CI run at revision 54c6ab4, with the two samples in each cell.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 25.88, 26.91 dB | −9.52, −3.84 dB | 30.10, 28.88 dB |
-| worst code error, sine and ramp | ≤ 1 code | 2, 3 | 16, 31 | 1, 1 |
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 29.46, 27.94 dB | 1.65, 1.88 dB | 31.19, 32.11 dB |
+| worst code error, sine and ramp | ≤ 1 code | 1, 1 | 15, 15 | 1, 1 |
 | enable to first valid code | ≤ 2.0 µs | 1.089, 1.089 µs | 1.089, 1.089 µs | 1.089, 1.089 µs |
 | calibration length |  | 108, 108 cycles | 108, 108 cycles | 108, 108 cycles |
-| INL after trim, endpoint fit | ≤ 0.6 LSB | 1.07, 1.01 | 4.72, 12.46 | 0.64, 0.46 |
-| DNL after trim | ≤ 0.6 LSB | 1.29, 1.00 | 3.18, 5.41 | 1.06, 0.47 |
-| missing codes after trim | 0 | 2, 2 | 7, 22 | 0, 0 |
-| INL before trim, all codes 16 |  | 2.77, 1.75 | 2.75, 23.83 | 1.78, 1.56 |
-| offset after trim |  | 0.62, 0.43 LSB | 7.22, 9.17 LSB | 0.07, −0.41 LSB |
-| gain error after trim |  | −0.041, −0.029 | −0.481, −0.612 | −0.005, 0.027 |
-| threshold error 100 ns after wake | ≤ 1 LSB | 0.29, 0.25 LSB | 0.15, 0.04 LSB | 0.29, 0.30 LSB |
-| threshold error at the first valid decision |  | 0.28, 0.24 LSB | 0.14, 0.03 LSB | 0.29, 0.30 LSB |
-| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.178, 1.194 mW | 0.666, 0.663 mW | 1.991, 2.015 mW |
-| power-down current | ≤ 2 µA at tt | 0.63, 0.63 µA | 0.56, 0.56 µA | 17.45, 17.22 µA |
-| vcm shift, calibration to conversion |  | −0.56, −0.56 mV | −0.69, −0.92 mV | −0.96, −0.93 mV |
-| charge-sharing gain g (budget 0.87) |  | 0.899, 0.895 | 0.997, −0.876 | 0.869, 0.862 |
-| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.47 / 0.00, 0.75 / 0.28 LSB |
-| code 16 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.25 / 0.23, 1.36 / 1.34 LSB |
-| CPU time of the run, CI at 758b473 |  | 29.1, 30.5 min | 28.8, 29.5 min | 36.5, 29.9 min |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 0.63, 1.26 | 3.74, 6.75 | 0.72, 0.74 |
+| DNL after trim | ≤ 0.6 LSB | 0.73, 1.36 | 2.16, 4.65 | 1.00, 0.95 |
+| missing codes after trim | 0 | 0, 2 | 6, 11 | 1, 0 |
+| INL before trim, all codes 16 |  | 1.66, 2.63 | 1.65, 2.88 | 1.77, 2.11 |
+| offset after trim |  | 0.21, 0.53 LSB | 6.45, 8.87 LSB | −0.28, −0.02 LSB |
+| gain error after trim |  | −0.014, −0.035 | −0.430, −0.591 | 0.018, 0.001 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 0.24, 0.25 LSB | 0.13, 0.11 LSB | 0.31, 0.29 LSB |
+| threshold error at the first valid decision |  | 0.24, 0.26 LSB | 0.13, 0.10 LSB | 0.32, 0.30 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.181, 1.189 mW | 0.685, 0.699 mW | 1.991, 2.008 mW |
+| power-down current | ≤ 2 µA at tt | 0.62, 0.62 µA | 0.56, 0.56 µA | 17.23, 17.07 µA |
+| vcm shift, calibration to conversion |  | −0.60, −0.61 mV | −0.99, −1.11 mV | −0.97, −0.99 mV |
+| charge-sharing gain g (budget 0.87) |  | 0.886, 0.876 | 0.906, 1.051 | 0.845, 0.847 |
+| code 15 width, dc / clocked |  | 0.27 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.66 / 0.17 LSB |
+| code 16 width, dc / clocked |  | 0.85 / 0.83, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 1.29 / 1.26, 1.77 / 1.73 LSB |
+| CPU time of the run |  | 32.5, 34.1 min | 33.3, 34.3 min | 34.4, 38.3 min |
 
-The converter does not convert at ss on the drawn array. There the bootstrapped reference switch no longer tracks Cs1 on the extraction, by up to 46 mV at the highest fine comparator's level, and the charge-sharing gain that the bench reads is 0.997 and −0.876 (doc/failures.rst).
-At tt the drawn array misses main_typical, which the schematic array met with 28.61 and 31.76 dB in the CI run at revision 383a945. The fine comparators' preset release knocks the bus down by about 20 mV through 2.8 fF of preset rail over their inputs, and their clocked offsets reach 28 mV.
-Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.178 mW, with the drawn array's wiring and its stronger fold and preset gates.
+At tt the worst code error is now 1 on both samples, and main_typical misses by 0.06 dB on sample 2. Before the fold and reset switches doubled and the sampling phases were mended, the signoff run at revision 049c199 gave 25.88 and 26.91 dB, a worst code error of 2 and 3, and INL 1.07 and 1.01 LSB at tt, and the schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
+The converter still does not convert at ss. The sampling pedestal on Cs1 is mended there (The decision that calibration trims), but the fine comparators, the msb and the early latch decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
+At ff the doubled switches cost linearity, with INL 0.72 and 0.74 LSB against 0.64 and 0.46 LSB before and one missing code on sample 1.
+Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.181 mW, with the drawn array's wiring and its stronger fold and preset gates.
 The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
 In the same run the drift bench, which calibrates by a DC search on nominal schematic devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
 Every unmet row and the reason for it is in signoff/pending.
@@ -59,22 +60,22 @@ The residual is the DC threshold after trim less its ideal level, in LSB at the 
 
 | Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim | Clocked offset |
 |---|---|---|---|---|---|
-| msb | 6.8 | 17 | −0.2 | −0.01 LSB | 0.5 |
-| 1 | 32.7 | 21 | −1.3 | −1.09 LSB | 16.0 |
-| 2 | 59.3 | 21 | 25.9 | −0.15 LSB | 2.7 |
-| 3 | 44.3 | 20 | 18.4 | −1.69 LSB | 24.2 |
-| 4 | 87.2 | 20 | 56.8 | +0.04 LSB | 0.4 |
-| 5 | 128.1 | 24 | 68.5 | −0.12 LSB | 2.6 |
-| 6 | 89.9 | 20 | 60.7 | −1.68 LSB | 24.4 |
-| 7 | 130.3 | 21 | 94.9 | −0.24 LSB | 4.2 |
-| 8 | 126.9 | 19 | 105.8 | −0.47 LSB | 7.3 |
-| 9 | 128.8 | 18 | 114.8 | −0.83 LSB | 12.4 |
-| 10 | 173.4 | 22 | 130.2 | −0.73 LSB | 11.0 |
-| 11 | 137.8 | 16 | 137.8 | −1.19 LSB | 17.4 |
-| 12 | 200.9 | 22 | 156.5 | −0.86 LSB | 12.9 |
-| 13 | 199.3 | 20 | 169.3 | −0.95 LSB | 14.2 |
-| 14 | 166.7 | 13 | 186.1 | −0.75 LSB | 11.0 |
-| 15 | 217.1 | 18 | 202.0 | −0.62 LSB | 9.6 |
+| msb | 15.3 | 19 | −4.6 | −0.29 LSB | 4.7 |
+| 1 | 40.1 | 21 | 7.7 | −0.44 LSB | 6.6 |
+| 2 | 50.8 | 21 | 18.8 | −0.64 LSB | 9.4 |
+| 3 | 63.6 | 20 | 38.2 | −0.24 LSB | 3.7 |
+| 4 | 45.2 | 14 | 58.8 | +0.25 LSB | −2.8 |
+| 5 | 95.6 | 20 | 67.8 | −0.10 LSB | 2.0 |
+| 6 | 111.3 | 21 | 77.8 | −0.38 LSB | 5.9 |
+| 7 | 88.6 | 16 | 88.6 | −0.60 LSB | 8.9 |
+| 8 | 105.7 | 16 | 105.7 | −0.36 LSB | 5.4 |
+| 9 | 141.7 | 20 | 116.3 | −0.60 LSB | 8.6 |
+| 10 | 148.0 | 18 | 134.9 | −0.25 LSB | 4.0 |
+| 11 | 149.6 | 16 | 149.6 | −0.19 LSB | 3.2 |
+| 12 | 208.8 | 24 | 155.3 | −0.78 LSB | 11.3 |
+| 13 | 226.5 | 24 | 172.5 | −0.53 LSB | 7.9 |
+| 14 | 200.5 | 18 | 187.2 | −0.48 LSB | 7.2 |
+| 15 | 211.5 | 17 | 204.7 | −0.21 LSB | 3.5 |
 
 The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, and that offset, not the trim, still limits INL and DNL (see The decision that calibration trims).
 
@@ -92,11 +93,11 @@ The array is 13798 µm² with 1233 fF of extracted wiring capacitance, has no DR
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed threshold error, limit 90 mV | 35.23, 53.30 mV | 39.58, 48.73 mV | 54.41, 65.64 mV |
-| bus capacitance, switches open | 104.9, 104.8 fF | 96.7, 96.8 fF | 107.6, 107.5 fF |
-| charge-sharing gain from the extracted capacitances | 0.914, 0.914 | 0.927, 0.927 | 0.902, 0.902 |
+| untrimmed threshold error, limit 90 mV | 54.99, 45.61 mV | 56.16, 47.41 mV | 81.31, 51.67 mV |
+| bus capacitance, switches open | 112.5, 112.4 fF | 104.6, 104.4 fF | 114.9, 114.9 fF |
+| charge-sharing gain from the extracted capacitances | 0.908, 0.909 | 0.922, 0.922 | 0.897, 0.897 |
 
-The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 758b473, on the extracted array, with the two mismatch samples in each cell. The first drawing gave 41.15 and 42.57 mV at tt with the same comparators; the new fold and preset gates change the extraction, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
+The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 54c6ab4, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
 
 The system and decision benches simulate this extraction, and its figures are under Results. `python3 -m gumflash.decision --array build/extracted/cmp_array.spice` runs the decision bench on the netlist that `signoff extract signoff/cmp_array.toml cmp_array` writes. The trim bench still measures lone schematic slices (trim_extracted in signoff/pending), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
 
@@ -220,7 +221,7 @@ The clocked offset stays open with inl, dnl and missing_codes.
 
 One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
 ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
-In the clean-clone CI run at revision 758b473, on the extracted array, each system run took 28.8 to 36.5 CPU-minutes (29.1 and 30.5 at tt), of which the transient took 23.5 to 24.9 (23.8 at tt, sample 1) and the DC sweeps the rest. The six took 184.3 CPU-minutes, the gumflash configuration 194.5 and the array's 13.1, and the whole CI 207.9 CPU-minutes in 42.1 minutes of wall time on 8 cores, within the budget of 240.
+In the clean-clone CI run at revision 54c6ab4, on the extracted array, each system run took 32.5 to 38.3 CPU-minutes (32.5 and 34.1 at tt), of which the transient took 26.3 to 28.4 (26.3 at tt, sample 1) and the DC sweeps the rest. The six took 206.9 CPU-minutes, the gumflash configuration 217.3 and the array's 13.6, and the whole CI 231.4 CPU-minutes in 46.4 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run, so the wider switches and their extra wiring cost about 3 to 4 CPU-minutes a system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
 
