@@ -11,8 +11,10 @@ MID_CODE = 16
 PROBE_HZ = 10e6
 
 
-# gate-level span of the sweep about vcm, and its step
+# gate-level span of the sweep about vcm, and its step, at mid code and at every code;
+# at code 0 some slices lie above vcm + 0.35 V at ff and at 85 C
 SWEEP = (-0.15, 0.35, 0.002)
+SWEEP_CODES = (-0.2, 0.5, 0.002)
 
 
 def array_lines(run, vcal, latched):
@@ -56,7 +58,8 @@ def code_sweep_deck(run, vcal_sets):
     amps = " ".join(f"v(xarray.amp{k})" for k in range(array_dc.SLICES))
     for index, vcal in enumerate(vcal_sets):
         lines += [f"alter vtrim{k} dc={level:.6f}" for k, level in enumerate(vcal)]
-        lines += [f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}", f"wrdata code{index}.txt {amps}"]
+        lines += [f"dc vforce_bus {vcm + SWEEP_CODES[0]:.4f} {vcm + SWEEP_CODES[1]:.4f} {SWEEP_CODES[2]}",
+                  f"wrdata code{index}.txt {amps}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -82,7 +85,7 @@ def code_thresholds(run, levels):
     """Every slice's threshold at every code, from one sweep of the bus a code."""
     folder = run["folder"] / "codes"
     vcal_sets = [[levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)] for code in range(array_dc.CODES)]
-    spice.run(code_sweep_deck(run, vcal_sets), folder, "codes", minutes=80)
+    spice.run(code_sweep_deck(run, vcal_sets), folder, "codes", minutes=150)
     found = np.full((array_dc.CODES, array_dc.SLICES), np.nan)
     for code in range(array_dc.CODES):
         data = np.loadtxt(folder / f"code{code}.txt", ndmin=2)
