@@ -347,7 +347,7 @@ The same transient on the schematic array shows phi_sc rising within 0.25 ns and
 With nor2_8 for phi_si and phi_sc in clock_gen, the decision bench at ss on the extraction put the pedestal on Cs1 at +0.8, −2.5 and −9.4 mV at comparators 1, 8 and 15, but those comparators still decided at the edge of its search, the msb at −24.2 mV and the early latch at −16.0 mV. At tt it moved little (the msb +1.03, the early latch −3.99, comparators 1, 8 and 15 at +0.29, +8.77 and +11.26 mV).
 The phase trunks now run in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase lies beside its complement, and in each mode the pair between them is static. With that order and the nor2_8 drivers, the same bench at ss put the pedestal at +1.43, +0.10 and −3.54 mV, and both are in the product. The fine comparators, the msb and the early latch at ss still decide at the edge of the search, as on the schematic.
 That pedestal is read at the end of tracking and hides how late the reference switch starts. A transient of the decision bench's deck at ss on the extraction at revision dc9453d, with the fine source stepping from vcm to 150 mV above it as phi_sc rises, shows boost taking 1 ns to reach 1.0 V and then stalling near 1.4 V, where the bootstrap capacitor's 133 fF shares its charge with about 31 fF on the boost node. The bottom plate stays within 0.14 V of vss for 2 ns, because xhold_n, a minimum device whose gate follows boost through the cascode, releases xground only slowly while xinput, half a micron wide, pulls against it. Cs1 starts to follow the source about 3 ns into the 4.5 ns phase and reaches it only as the phase closes.
-In a copy of that extraction, outside the product, xhold_n at 2 µm let the bottom plate rise 1 ns earlier and Cs1 follow from about 2 ns into the phase, reaching the source 0.5 ns before the phase closed. Starting the bootstrap faster at ss cold (xhold_n, xinput and xconnect) is the next fix for the sampling path.
+In a copy of that extraction, outside the product, xhold_n at 2 µm let the bottom plate rise 1 ns earlier and Cs1 follow from about 2 ns into the phase, reaching the source 0.5 ns before the phase closed. Every sampling switch now has xhold_n and xconnect at 2 µm. On that drawing's extraction boost reaches 1.18 V 0.55 ns after phi_sc, Cs1 follows from about 1.5 ns into the phase and settles 1 ns before it closes, and the decision bench reads the pedestal at +2.0 to +2.8 mV at every corner and level, where it was −4.1 to +2.5 mV. The decisions themselves moved by under 0.4 mV.
 What remains at ss is the fine comparators' own clocked offset, which on the schematic with the present preset gates also runs to the edge of the search (The decision that calibration trims, in the README). The sampling fix is stronger phase drivers or phase trunks apart from their complements, and more bootstrap capacitance against the boost node's load.
 The same bench on a drawing with the first change only (parallel fold gates, the minimum preset gates) gave the msb at −24.2 mV and comparators 1, 8 and 15 at +15.5, +33.2 and +36.7 mV with pedestals of −2.8, −28.6 and −43.3 mV, so the preset drivers do not cause it.
 On the schematic at ss the two preset drivers cost margin. With the first change only the decision bench gave the early latch at +0.33 mV and comparators 1, 8 and 15 at +12.4, +39.1 and +7.9 mV. With the msb's buf_4 added, the early latch moved to +16.0 mV, and with the fine preset's and2b_4 as well, comparators 1 and 15 moved to +32.8 and +40.2 mV. An and2b_2 for the fine preset gave +16.5 and +32.8 mV, and an and2_2 for the msb's preset the same +16.0 mV on the early latch. A sharper preset release kicks the slow gain stages at ss cold harder, while on the extraction at tt the minimum gates are too slow for their wire. Both drivers stay, because the product is the drawn array and they mend tt there.

@@ -228,7 +228,7 @@ proc sample_switch_cell {name} {
     set row {}
     lappend row 0  tap_top    ntap 0    top       top       top     ;# top well tie
     lappend row 2  xcharge    pfet 1    boost     vdd       top     ;# charge
-    lappend row 5  xconnect   pfet 1    control   top       boost   ;# connect
+    lappend row 5  xconnect   pfet 2    control   top       boost   ;# connect
     lappend row 8  xrelease   pfet 1    boost     top       control ;# release
     lappend row 11 xenable    nfet 2    phi       control   bottom  ;# enable
     lappend row 14 xfollow    nfet 0.42 boost     control   bottom  ;# follow
@@ -236,7 +236,7 @@ proc sample_switch_cell {name} {
     lappend row 20 xinput     nfet 0.5  boost     in        bottom  ;# input
     lappend row 23 xcascode   nfet 2    vdd       boost     middle  ;# cascode
     lappend row 26 xdischarge nfet 2    phib      middle    vss     ;# discharge
-    lappend row 29 xhold_n    nfet 0.42 middle    hold      vss     ;# hold nmos
+    lappend row 29 xhold_n    nfet 2    middle    hold      vss     ;# hold nmos
     lappend row 32 xhold_f    nfet 1    phib      vdd       hold    ;# hold on phib
     lappend row 35 xstep_p    nfet 0.42 lift      vdd       step    ;# step follower
     lappend row 38 xstep_n    nfet 0.42 delayed_b step      vss     ;# step pull-down

@@ -11,8 +11,9 @@ xcharge vdd boost top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xground bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * small, limits the pull on the input at turn-off
 xinput in boost bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* weaker than the discharge path
-xconnect top control boost top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weaker than the discharge path, and wide enough that boost reaches 1.2 V within
+* 0.6 ns of phi at ss cold
+xconnect top control boost top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * opens xconnect as the gate falls
 xrelease top boost control top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * outpulls xrelease at turn-on
@@ -29,8 +30,9 @@ xdischarge middle phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * boost falls, and xcharge, xconnect and xrelease see more than vdd.
 * grounds the bottom plate on phi falling
 xhold_p hold phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum, frees the bottom plate once boost is up
-xhold_n hold middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* frees the bottom plate once boost is up; at minimum width it held the plate near vss
+* for 2 ns of the 4.5 ns phase at ss cold on the drawn array
+xhold_n hold middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * grounds the bottom plate on phib rising
 xhold_f vdd phib hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The nmos channel leaves about 6 mV on 1 pF at turn-off, since its gate swings by

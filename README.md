@@ -48,7 +48,7 @@ The table below is from the clean-clone CI run at revision 54c6ab4, with the two
 | CPU time of the run |  | 32.5, 34.1 min | 33.3, 34.3 min | 34.4, 38.3 min |
 
 At tt the worst code error is now 1 on both samples, and main_typical misses by 0.06 dB on sample 2. Before the fold and reset switches doubled and the sampling phases were mended, the signoff run at revision 049c199 gave 25.88 and 26.91 dB, a worst code error of 2 and 3, and INL 1.07 and 1.01 LSB at tt, and the schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
-The converter still does not convert at ss. There the reference switch's bootstrap starts so slowly on the extraction that Cs1 follows its source only in the last part of the tracking phase (doc/failures.rst), and the fine comparators, the msb and the early latch decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
+The converter still does not convert at ss. There the reference switch's bootstrap started so slowly on the extraction that Cs1 followed its source only in the last part of the tracking phase, which wider xhold_n and xconnect devices in every sampling switch now mend (doc/failures.rst), and the fine comparators, the msb and the early latch decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
 At ff the doubled switches cost linearity, with INL 0.72 and 0.74 LSB against 0.64 and 0.46 LSB before and one missing code on sample 1.
 Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.181 mW, with the drawn array's wiring and its stronger fold and preset gates.
 The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
