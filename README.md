@@ -89,7 +89,7 @@ The comparators stand in one row at the top, in one orientation: the msb, an end
 
 The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 90 µm to S1 and S2, the fine comparators' preset about 120 µm along the row and the msb's preset about 140 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase runs beside its complement, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom. The fold and reset switches are transmission gates of two 2 µm nmos and two 3 µm (fold) or 2 µm (reset) pmos fingers, so that the fold settles the drawn bus's 105 fF before the fine comparators' preset releases (doc/failures.rst).
 
-The array is 13798 µm² with 1233 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision dc9453d).
+The array is 13798 µm² with 1237 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision 4e035d5).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
