@@ -318,7 +318,8 @@ A servo that held one selected slice's amp output at vdd/2 on the shared bus too
 A dc sweep of the bus with the latches' clocks low took 260 Newton iterations a point at tt, because each latch's master follows an amp output through its transition, and at ss cold one sweep ran past ten minutes. With phi_l and phi_m high the masters hold, and the same sweep at ss cold took 1244 iterations for its 250 points.
 The array bench uses that sweep, once, at mid code. Thirty-two such sweeps in every trim run would cost more than the CI's budget, so the trim bench still measures lone schematic slices. Capacitance-only extraction does not move a DC threshold, but the extracted devices carry their own mismatch draws, which the trim bench does not see.
 For the crossing runs outside CI the array bench sweeps the bus at every code. With a 0.5 mV step the 32 sweeps at tt and 85 C ran past 49 minutes on one sample and were stopped. Splitting each fine comparator's input off the bus in a copy of the extraction and holding it with its own servo, as the trim bench holds lone slices, gave no operating point, since gmin and source stepping both failed on the whole array. Sweeping all sixteen split inputs together within 12 mV of their thresholds took 1.6 s a point, because every slice then sits in its high-gain region at once.
-The bench now sweeps the shared bus at every code in 2 mV steps, as at mid code, and reads each threshold from a cubic through the four points about its crossing, which puts a test transition sharper than the step within 0.05 mV.
+The bench now sweeps the shared bus at every code in 2 mV steps, as at mid code, and reads each threshold from a cubic through the four points about its crossing, which puts a test transition sharper than the step within 0.05 mV. At tt and 85 C and at ff and 1.71 V some slices lay above vcm + 0.35 V at codes 0 to 5, so the sweep at every code now reaches vcm + 0.5 V. Each sample then took about an hour on a loaded machine.
+At ss and 1.89 V and at tt and −40 C the first code's sweep took 7 to 9 minutes, and the runs were stopped. Those two crossings stay open on the extraction.
 
 The drawn fold selects were too slow for the preset release
 -----------------------------------------------------------

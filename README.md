@@ -97,9 +97,18 @@ The array is 13798 µm² with 1237 fF of extracted wiring capacitance, has no DR
 | bus capacitance, switches open | 112.5, 112.4 fF | 104.6, 104.4 fF | 114.9, 114.9 fF |
 | charge-sharing gain from the extracted capacitances | 0.908, 0.909 | 0.922, 0.922 | 0.897, 0.897 |
 
-The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 54c6ab4, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
+The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 54c6ab4, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
 
-The system and decision benches simulate this extraction, and its figures are under Results. `python3 -m gumflash.decision --array build/extracted/cmp_array.spice` runs the decision bench on the netlist that `signoff extract signoff/cmp_array.toml cmp_array` writes. The trim bench still measures lone schematic slices (trim_extracted in signoff/pending), because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
+`make crossings-extracted` runs the same bench at every trim code on the extraction, with both mismatch samples, and prints the trim bench's figures from it. It was run at revision 5a33efc, whose drawing differs from the present one only in two devices of each sampling switch, which no DC threshold sees, though the extracted devices then drew their own mismatch.
+
+| Crossing, extracted array | Largest step at the gate | Largest fine step at the input | Smallest reach from mid code | Untrimmed error |
+|---|---|---|---|---|
+| ff, 1.71 V | 0.518, 0.511 LSB | 0.562, 0.561 LSB | 72.85, 92.01 mV | 79.53, 48.30 mV |
+| tt, 85 C | 0.512, 0.510 LSB | 0.561, 0.561 LSB | 76.59, 92.04 mV | 49.56, 47.64 mV |
+
+Both crossings miss the trim bench's step of 0.5 LSB on both samples, and sample 1 misses its reach of 90 mV on the msb, whose mid-code threshold lies far enough from its target that the window falls short below it. On lone schematic slices with nominal devices the same crossings gave steps of 0.472 and 0.470 LSB and reaches of 85.74 and 97.21 mV (Trim reference), so the difference is likely the mismatch that the extracted devices carry, though the lone-slice crossings were not repeated with mismatch samples. At ss and 1.89 V and at tt and −40 C one sweep took 7 to 9 minutes, so the 32 codes would take over four hours a sample, and those two crossings were not run on the extraction (trim_extracted in signoff/pending). The planted layout fault (tests/faults/a1_track_overrun.patch) runs the a1 track on to S2, and LVS catches it. Antenna rules are not checked.
+
+The system and decision benches simulate this extraction, and its figures are under Results. `python3 -m gumflash.decision --array build/extracted/cmp_array.spice` runs the decision bench on the netlist that `signoff extract signoff/cmp_array.toml cmp_array` writes. The trim bench in CI still measures lone schematic slices, because thirty-two DC sweeps of the whole array in each trim run would cost more than the CI's budget.
 
 ## Trim reference
 
