@@ -23,34 +23,35 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
 The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
-The table below is from the clean-clone CI run at revision 54c6ab4, with the two samples in each cell.
+The table below is from the clean-clone CI run at revision 4e035d5, with the two samples in each cell. Its CPU times are high, because other runs shared the machine (Simulation cost).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 29.46, 27.94 dB | 1.65, 1.88 dB | 31.19, 32.11 dB |
-| worst code error, sine and ramp | ≤ 1 code | 1, 1 | 15, 15 | 1, 1 |
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 28.68, 26.56 dB | 3.84, 12.76 dB | 28.93, 32.82 dB |
+| worst code error, sine and ramp | ≤ 1 code | 1, 2 | 15, 10 | 1, 1 |
 | enable to first valid code | ≤ 2.0 µs | 1.089, 1.089 µs | 1.089, 1.089 µs | 1.089, 1.089 µs |
 | calibration length |  | 108, 108 cycles | 108, 108 cycles | 108, 108 cycles |
-| INL after trim, endpoint fit | ≤ 0.6 LSB | 0.63, 1.26 | 3.74, 6.75 | 0.72, 0.74 |
-| DNL after trim | ≤ 0.6 LSB | 0.73, 1.36 | 2.16, 4.65 | 1.00, 0.95 |
-| missing codes after trim | 0 | 0, 2 | 6, 11 | 1, 0 |
-| INL before trim, all codes 16 |  | 1.66, 2.63 | 1.65, 2.88 | 1.77, 2.11 |
-| offset after trim |  | 0.21, 0.53 LSB | 6.45, 8.87 LSB | −0.28, −0.02 LSB |
-| gain error after trim |  | −0.014, −0.035 | −0.430, −0.591 | 0.018, 0.001 |
-| threshold error 100 ns after wake | ≤ 1 LSB | 0.24, 0.25 LSB | 0.13, 0.11 LSB | 0.31, 0.29 LSB |
-| threshold error at the first valid decision |  | 0.24, 0.26 LSB | 0.13, 0.10 LSB | 0.32, 0.30 LSB |
-| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.181, 1.189 mW | 0.685, 0.699 mW | 1.991, 2.008 mW |
-| power-down current | ≤ 2 µA at tt | 0.62, 0.62 µA | 0.56, 0.56 µA | 17.23, 17.07 µA |
-| vcm shift, calibration to conversion |  | −0.60, −0.61 mV | −0.99, −1.11 mV | −0.97, −0.99 mV |
-| charge-sharing gain g (budget 0.87) |  | 0.886, 0.876 | 0.906, 1.051 | 0.845, 0.847 |
-| code 15 width, dc / clocked |  | 0.27 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.66 / 0.17 LSB |
-| code 16 width, dc / clocked |  | 0.85 / 0.83, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 1.29 / 1.26, 1.77 / 1.73 LSB |
-| CPU time of the run |  | 32.5, 34.1 min | 33.3, 34.3 min | 34.4, 38.3 min |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 0.72, 1.06 | 6.65, 3.34 | 1.04, 0.54 |
+| DNL after trim | ≤ 0.6 LSB | 1.20, 1.15 | 4.01, 2.41 | 1.00, 0.63 |
+| missing codes after trim | 0 | 1, 2 | 9, 4 | 1, 0 |
+| INL before trim, all codes 16 |  | 1.17, 1.76 | 1.08, 1.98 | 1.35, 1.53 |
+| offset after trim |  | 0.22, 0.20 LSB | 4.92, 5.84 LSB | −0.08, −0.31 LSB |
+| gain error after trim |  | −0.015, −0.014 | −0.328, −0.390 | 0.005, 0.021 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 0.25, 0.26 LSB | 0.15, 0.14 LSB | 0.32, 0.30 LSB |
+| threshold error at the first valid decision |  | 0.25, 0.25 LSB | 0.15, 0.14 LSB | 0.32, 0.31 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.190, 1.201 mW | 0.704, 0.707 mW | 2.006, 2.026 mW |
+| power-down current | ≤ 2 µA at tt | 0.62, 0.62 µA | 0.56, 0.55 µA | 17.34, 17.18 µA |
+| vcm shift, calibration to conversion |  | −0.48, −0.47 mV | −0.11, −0.15 mV | −0.92, −0.92 mV |
+| charge-sharing gain g (budget 0.87) |  | 0.878, 0.878 | 0.909, 0.921 | 0.847, 0.848 |
+| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.37 / 0.00 LSB |
+| code 16 width, dc / clocked |  | 0.67 / 0.66, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.86 / 0.83, 1.04 / 1.00 LSB |
+| CPU time of the run |  | 37.2, 37.1 min | 37.7, 38.2 min | 39.8, 40.3 min |
 
-At tt the worst code error is now 1 on both samples, and main_typical misses by 0.06 dB on sample 2. Before the fold and reset switches doubled and the sampling phases were mended, the signoff run at revision 049c199 gave 25.88 and 26.91 dB, a worst code error of 2 and 3, and INL 1.07 and 1.01 LSB at tt, and the schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
-The converter still does not convert at ss. There the reference switch's bootstrap started so slowly on the extraction that Cs1 followed its source only in the last part of the tracking phase, which wider xhold_n and xconnect devices in every sampling switch now mend (doc/failures.rst), and the fine comparators, the msb and the early latch decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
-At ff the doubled switches cost linearity, with INL 0.72 and 0.74 LSB against 0.64 and 0.46 LSB before and one missing code on sample 1.
-Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.181 mW, with the drawn array's wiring and its stronger fold and preset gates.
+At tt the drawn array misses main_typical on sample 2 with 26.56 dB. The CI run at revision 54c6ab4, with the fold and reset switches doubled but before the sampling switches' bootstrap was mended, gave 29.46 and 27.94 dB, a worst code error of 1 and 1 and INL 0.63 and 1.26 LSB at tt, and the signoff run at revision 049c199, before both, gave 25.88 and 26.91 dB. The schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
+Each extracted device draws its own mismatch, and a change to the drawing renumbers the devices and so redraws every sample, so the two samples at one revision are not the same two at another. The untrimmed error of the array at ff sample 1 moved from 54.41 to 81.31 mV between revisions 758b473 and 54c6ab4 with no comparator changed, and the move of main_typical between 54c6ab4 and 4e035d5 is of the same kind until more samples are run.
+The converter still does not convert at ss. The reference switch's bootstrap started so slowly on the extraction that Cs1 followed its source only in the last part of the tracking phase, which wider xhold_n and xconnect devices in every sampling switch now mend (doc/failures.rst), and sample 2 went from 1.88 to 12.76 dB. The fine comparators, the msb and the early latch still decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
+At ff INL is 1.04 and 0.54 LSB, against 0.64 and 0.46 LSB at revision 049c199, with one missing code on sample 1.
+Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.190 mW, with the drawn array's wiring, its stronger fold and preset gates and its wider switches.
 The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
 In the same run the drift bench, which calibrates by a DC search on nominal schematic devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
 Every unmet row and the reason for it is in signoff/pending.
@@ -60,22 +61,22 @@ The residual is the DC threshold after trim less its ideal level, in LSB at the 
 
 | Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim | Clocked offset |
 |---|---|---|---|---|---|
-| msb | 15.3 | 19 | −4.6 | −0.29 LSB | 4.7 |
-| 1 | 40.1 | 21 | 7.7 | −0.44 LSB | 6.6 |
-| 2 | 50.8 | 21 | 18.8 | −0.64 LSB | 9.4 |
-| 3 | 63.6 | 20 | 38.2 | −0.24 LSB | 3.7 |
-| 4 | 45.2 | 14 | 58.8 | +0.25 LSB | −2.8 |
-| 5 | 95.6 | 20 | 67.8 | −0.10 LSB | 2.0 |
-| 6 | 111.3 | 21 | 77.8 | −0.38 LSB | 5.9 |
-| 7 | 88.6 | 16 | 88.6 | −0.60 LSB | 8.9 |
-| 8 | 105.7 | 16 | 105.7 | −0.36 LSB | 5.4 |
-| 9 | 141.7 | 20 | 116.3 | −0.60 LSB | 8.6 |
-| 10 | 148.0 | 18 | 134.9 | −0.25 LSB | 4.0 |
-| 11 | 149.6 | 16 | 149.6 | −0.19 LSB | 3.2 |
-| 12 | 208.8 | 24 | 155.3 | −0.78 LSB | 11.3 |
-| 13 | 226.5 | 24 | 172.5 | −0.53 LSB | 7.9 |
-| 14 | 200.5 | 18 | 187.2 | −0.48 LSB | 7.2 |
-| 15 | 211.5 | 17 | 204.7 | −0.21 LSB | 3.5 |
+| msb | 13.6 | 19 | −6.2 | −0.39 LSB | 6.3 |
+| 1 | 9.2 | 14 | 22.3 | +0.62 LSB | −8.0 |
+| 2 | 29.3 | 20 | 3.8 | −1.72 LSB | 24.0 |
+| 3 | 69.3 | 21 | 37.8 | −0.25 LSB | 3.9 |
+| 4 | 72.7 | 20 | 44.9 | −0.73 LSB | 10.6 |
+| 5 | 95.3 | 19 | 74.7 | +0.45 LSB | −5.4 |
+| 6 | 44.8 | 10 | 83.3 | +0.07 LSB | −0.4 |
+| 7 | 112.3 | 19 | 93.1 | −0.21 LSB | 3.5 |
+| 8 | 132.3 | 20 | 106.8 | −0.22 LSB | 3.5 |
+| 9 | 148.3 | 21 | 116.3 | −0.52 LSB | 7.7 |
+| 10 | 148.0 | 18 | 134.9 | −0.17 LSB | 2.9 |
+| 11 | 164.2 | 18 | 150.8 | −0.01 LSB | 0.7 |
+| 12 | 225.4 | 26 | 158.2 | −0.47 LSB | 7.0 |
+| 13 | 227.4 | 24 | 173.4 | −0.36 LSB | 5.5 |
+| 14 | 250.6 | 25 | 189.3 | −0.20 LSB | 3.4 |
+| 15 | 209.7 | 17 | 202.9 | −0.22 LSB | 3.6 |
 
 The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, and that offset, not the trim, still limits INL and DNL (see The decision that calibration trims).
 
