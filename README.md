@@ -94,11 +94,11 @@ The array is 13798 µm² with 1237 fF of extracted wiring capacitance, has no DR
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed threshold error, limit 90 mV | 54.99, 45.61 mV | 56.16, 47.41 mV | 81.31, 51.67 mV |
-| bus capacitance, switches open | 112.5, 112.4 fF | 104.6, 104.4 fF | 114.9, 114.9 fF |
-| charge-sharing gain from the extracted capacitances | 0.908, 0.909 | 0.922, 0.922 | 0.897, 0.897 |
+| untrimmed threshold error, limit 90 mV | 53.29, 57.72 mV | 51.24, 49.45 mV | 81.41, 62.20 mV |
+| bus capacitance, switches open | 112.2, 112.1 fF | 104.1, 104.2 fF | 114.6, 114.5 fF |
+| charge-sharing gain from the extracted capacitances | 0.909, 0.909 | 0.923, 0.922 | 0.897, 0.897 |
 
-The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 54c6ab4, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
+The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 4e035d5, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
 
 `make crossings-extracted` runs the same bench at every trim code on the extraction, with both mismatch samples, and prints the trim bench's figures from it. It was run at revision 5a33efc, whose drawing differs from the present one only in two devices of each sampling switch, which no DC threshold sees, though the extracted devices then drew their own mismatch.
 
