@@ -23,7 +23,7 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
 The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
-The table below is from the clean-clone CI run at revision 4e035d5, with the two samples in each cell. Its CPU times are high, because other runs shared the machine (Simulation cost).
+The table below is from the clean-clone CI run at revision 4e035d5, with the two samples in each cell. The clean-clone CI run at revision eab87ec, which changed only documents, printed the same figures, and the CPU times are from it, since other runs shared the machine during the first.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The table below is from the clean-clone CI run at revision 4e035d5, with the two
 | charge-sharing gain g (budget 0.87) |  | 0.878, 0.878 | 0.909, 0.921 | 0.847, 0.848 |
 | code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.37 / 0.00 LSB |
 | code 16 width, dc / clocked |  | 0.67 / 0.66, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.86 / 0.83, 1.04 / 1.00 LSB |
-| CPU time of the run |  | 37.2, 37.1 min | 37.7, 38.2 min | 39.8, 40.3 min |
+| CPU time of the run, CI at eab87ec |  | 32.4, 32.3 min | 32.3, 32.9 min | 34.6, 35.2 min |
 
 At tt the drawn array misses main_typical on sample 2 with 26.56 dB. The CI run at revision 54c6ab4, with the fold and reset switches doubled but before the sampling switches' bootstrap was mended, gave 29.46 and 27.94 dB, a worst code error of 1 and 1 and INL 0.63 and 1.26 LSB at tt, and the signoff run at revision 049c199, before both, gave 25.88 and 26.91 dB. The schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
 Each extracted device draws its own mismatch, and a change to the drawing renumbers the devices and so redraws every sample, so the two samples at one revision are not the same two at another. The untrimmed error of the array at ff sample 1 moved from 54.41 to 81.31 mV between revisions 758b473 and 54c6ab4 with no comparator changed, and the move of main_typical between 54c6ab4 and 4e035d5 is of the same kind until more samples are run.
@@ -231,7 +231,7 @@ The clocked offset stays open with inl, dnl and missing_codes.
 
 One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
 ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
-In the clean-clone CI run at revision 54c6ab4, on the extracted array, each system run took 32.5 to 38.3 CPU-minutes (32.5 and 34.1 at tt), of which the transient took 26.3 to 28.4 (26.3 at tt, sample 1) and the DC sweeps the rest. The six took 206.9 CPU-minutes, the gumflash configuration 217.3 and the array's 13.6, and the whole CI 231.4 CPU-minutes in 46.4 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run, so the wider switches and their extra wiring cost about 3 to 4 CPU-minutes a system run.
+In the clean-clone CI run at revision eab87ec, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
 
