@@ -37,12 +37,23 @@ def array_lines(run, vcal, latched):
     return lines
 
 
+def vcal_at(levels, code):
+    """Each slice's Vcal at one trim code, from its own ladder's levels."""
+    return [levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)]
+
+
+def forced_bus(run, title, vcal):
+    """The latched array with the bus forced by vforce_bus and the msb's capacitor node following it."""
+    vcm = run["vdd"] / 2
+    return [title] + array_lines(run, vcal, latched=True) + [f"vforce_bus xarray.bus 0 {vcm}",
+                                                             "eforce_msb xarray.a1 0 xarray.bus 0 1"]
+
+
 def threshold_deck(run, vcal):
     """Every slice's dc threshold in one sweep of the bus, which the msb's capacitor node follows."""
     vdd, vcm = run["vdd"], run["vdd"] / 2
-    lines = ["* array dc thresholds"] + array_lines(run, vcal, latched=True)
-    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control",
-              f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}"]
+    lines = forced_bus(run, "* array dc thresholds", vcal)
+    lines += [".control", f"dc vforce_bus {vcm + SWEEP[0]:.4f} {vcm + SWEEP[1]:.4f} {SWEEP[2]}"]
     for k in range(array_dc.SLICES):
         lines += [f"meas dc level{k} when v(xarray.amp{k})={vdd / 2}", f'echo "level 0 {k} $&level{k}"']
     lines += [".endc", ".end"]
@@ -52,9 +63,8 @@ def threshold_deck(run, vcal):
 def code_sweep_deck(run, vcal_sets):
     """A sweep of the bus, which the msb's capacitor node follows, for each set of Vcal, every amp output written out."""
     vcm = run["vdd"] / 2
-    lines = ["* array dc thresholds at every code"] + array_lines(run, vcal_sets[0], latched=True)
-    lines += [f"vforce_bus xarray.bus 0 {vcm}", "eforce_msb xarray.a1 0 xarray.bus 0 1", ".control",
-              "set wr_singlescale"]
+    lines = forced_bus(run, "* array dc thresholds at every code", vcal_sets[0])
+    lines += [".control", "set wr_singlescale"]
     amps = " ".join(f"v(xarray.amp{k})" for k in range(array_dc.SLICES))
     for index, vcal in enumerate(vcal_sets):
         lines += [f"alter vtrim{k} dc={level:.6f}" for k, level in enumerate(vcal)]
@@ -84,7 +94,7 @@ def crossing(levels, amp, target):
 def code_thresholds(run, levels):
     """Every slice's threshold at every code, from one sweep of the bus a code."""
     folder = run["folder"] / "codes"
-    vcal_sets = [[levels[array_dc.ladder_of(k), code] for k in range(array_dc.SLICES)] for code in range(array_dc.CODES)]
+    vcal_sets = [vcal_at(levels, code) for code in range(array_dc.CODES)]
     spice.run(code_sweep_deck(run, vcal_sets), folder, "codes", minutes=150)
     found = np.full((array_dc.CODES, array_dc.SLICES), np.nan)
     for code in range(array_dc.CODES):
@@ -138,7 +148,7 @@ def main():
     run["includes"] = [spice.ROOT / f"build/xschem/{cell}.spice" for cell in REFERENCE]
     vcm = run["vdd"] / 2
     levels = array_dc.trim_levels(run)
-    vcal = [levels[array_dc.ladder_of(k), MID_CODE] for k in range(array_dc.SLICES)]
+    vcal = vcal_at(levels, MID_CODE)
     log = spice.run(threshold_deck(run, vcal), run["folder"] / "thresholds", "thresholds", minutes=10)
     thresholds = spice.echoed(log, "level", (1, array_dc.SLICES), "thresholds")[0]
     if codes == "all":

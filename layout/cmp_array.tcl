@@ -65,6 +65,16 @@ proc top::label_port {name layer x0 y0 x1 y1} {
 }
 
 # each comparator's parameters, read from the schematic so that the drawing follows it
+# key=value words as a dict
+proc top::pairs {words} {
+    set found {}
+    foreach pair $words {
+        lassign [split $pair =] key value
+        dict set found $key $value
+    }
+    return $found
+}
+
 proc top::slice_parameters {} {
     variable root
     set file [open $root/spice/cmp_array.spice]
@@ -75,18 +85,9 @@ proc top::slice_parameters {} {
     set file [open $root/xschem/cmp_slice.sym]
     regexp {template="name=\S+ ([^"]*)"} [read $file] -> template
     close $file
-    set defaults {}
-    foreach pair $template {
-        lassign [split $pair =] key value
-        dict set defaults $key $value
-    }
+    set defaults [pairs $template]
     foreach {line name values} [regexp -all -inline -line {^x(msb|c\d+) (?:\S+ ){8}cmp_slice (.*)$} $text] {
-        set parameters $defaults
-        foreach pair $values {
-            lassign [split $pair =] key value
-            dict set parameters $key $value
-        }
-        dict set found $name $parameters
+        dict set found $name [dict merge $defaults [pairs $values]]
     }
     return $found
 }
