@@ -26,8 +26,8 @@ xmsb_preset_buffer msb_preset_logic vss vss vdd vdd msb_preset sky130_fd_sc_hd__
 * msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
 * captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
 * keep each device's width, and so its model bin, the same as in the fine slices.
-xmsb a1 vcal0 phi_l msb_preset dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
-xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 wgn=1.0 wgp=2.0 lg=0.15
+xmsb a1 vcal0 phi_l msb_preset dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 fingers3=4 wgn=1.0 wgp=2.0 lg=0.15
+xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 fingers3=4 wgn=1.0 wgp=2.0 lg=0.15
 
 * early msb latch for the fold only. The trim search reads dec0 from the rising-edge
 * latch, because Vcal has had only 0.7 ns to settle when the early latch captures.

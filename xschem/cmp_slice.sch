@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -150 0 1 {name=l_M1_S lab=vdd}
 C {lab_pin.sym} 20 -120 0 1 {name=l_M1_B lab=vdd}
 T {length per slice sets the threshold} 60 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2
-L=0.3
+L=l2
 W=wn
 nf=fingers
 mult=1
@@ -49,11 +49,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M2_D lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l_M2_G lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l_M2_S lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l_M2_B lab=vss}
-T {0.5/0.3 on the bus: 10 mV sigma, 2 fF each} 60 -10 0 0 0.2 0.2 {}
+T {length per array, short for current at ss cold} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=M3
 L=l3
 W=w3
-nf=fingers
+nf=fingers3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l_M3_D lab=s}
 C {lab_pin.sym} -20 120 0 0 {name=l_M3_G lab=vcal}
 C {lab_pin.sym} 20 150 0 1 {name=l_M3_S lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=l_M3_B lab=vss}
-T {width per slice sets the trim gain, 1 um long for matching} 60 110 0 0 0.2 0.2 {}
+T {width per slice sets the trim gain, fingers of its own} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M4
 L=lg
 W=wgp

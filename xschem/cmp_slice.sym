@@ -2,7 +2,7 @@ v {xschem version=3.4.0 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wp=@wp lp=@lp wn=@wn wgn=@wgn wgp=@wgp lg=@lg"
-template="name=x1 wp=0.42 lp=1.0 wn=0.5 w3=2.0 l3=1.0 fingers=1 wgn=0.42 wgp=0.42 lg=0.5"
+template="name=x1 wp=0.42 lp=1.0 wn=0.5 l2=0.3 w3=2.0 l3=1.0 fingers=1 fingers3=1 wgn=0.42 wgp=0.42 lg=0.5"
 }
 V {}
 S {}
