@@ -8,8 +8,9 @@ namespace eval top {
     namespace import ::draw::*
     variable root [file dirname $::layout_dir]
     # slice row
-    variable pitch 7.82
     variable row_y 48.5
+    # the row's rails and latches, above the bottom rail
+    variable upper $row_y
     variable msb_x 35.33
     # msb and its dummy stand apart from the end cells, where the preset rail changes net
     variable gap 1.5
@@ -92,21 +93,17 @@ proc top::slice_parameters {} {
     return $found
 }
 
-proc top::slice_cell {name parameters} {
-    dict with parameters {
-        return [cmp_slice_cell $name $wp $lp $w3 $wn $l3 $fingers $wgn $wgp $lg]
-    }
-}
-
-# rails that cross a gap in the slice row, as the slices draw them
-proc top::bridge {x0 x1} {
+# Rails that cross a gap in the slice row, as the slices draw them. The well goes no
+# lower than the higher of the two cells' wells, so that it leaves no notch.
+proc top::bridge {x0 x1 left right} {
     variable row_y
-    set y $row_y
-    rect metal1 $x0 $y $x1 [expr {$y + 0.48}]
-    rect metal1 $x0 [expr {$y + 10.76}] $x1 [expr {$y + 11.24}]
-    rect metal1 $x0 [expr {$y + 7.73}] $x1 [expr {$y + 8.52}]
-    rect metal3 $x0 [expr {$y + 9.35}] $x1 [expr {$y + 9.75}]
-    rect nwell $x0 [expr {$y + 6.31}] $x1 [expr {$y + 9.695}]
+    variable upper
+    rect metal1 $x0 $row_y $x1 [expr {$row_y + 0.48}]
+    rect metal1 $x0 [expr {$upper + 10.76}] $x1 [expr {$upper + 11.24}]
+    rect metal1 $x0 [expr {$upper + 7.73}] $x1 [expr {$upper + 8.52}]
+    rect metal3 $x0 [expr {$upper + 9.35}] $x1 [expr {$upper + 9.75}]
+    set bottom [expr {max([dict get $left nwell_bottom], [dict get $right nwell_bottom])}]
+    rect nwell $x0 [expr {$row_y + $bottom}] $x1 [expr {$upper + 9.695}]
 }
 
 # Cs1 or Cs2 centred on cx cy. The kit's cell has its top plate on met4 over the capm,
@@ -134,8 +131,8 @@ proc top::pin_of {ports name x y {width ""}} {
 }
 
 proc top::draw {} {
-    variable pitch
     variable row_y
+    variable upper
     variable msb_x
     variable gap
     variable order
@@ -147,11 +144,22 @@ proc top::draw {} {
 
     # cells
     set parameters [slice_parameters]
-    set cell(msb) [slice_cell slice_msb [dict get $parameters msb]]
+    set fine [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {dict get $parameters c$k}]
+    # the fine slices and end cells share one nmos top, the msb has its own
+    set upper [expr {$row_y + [cmp_slice_fit_row [list [list [dict get $parameters msb]] $fine]]}]
+    set y_fine [cmp_slice_nmos_top $fine]
+    set cell(msb) [cmp_slice_cell slice_msb [dict get $parameters msb]]
+    # the fine slices at one pitch, that of the widest
+    set pitch 0
     for {set k 1} {$k < 16} {incr k} {
-        set cell($k) [slice_cell slice_$k [dict get $parameters c$k]]
+        set devices($k) [cmp_slice_devices slice_$k [dict get $parameters c$k] $y_fine]
+        set pitch [expr {max($pitch, [dict get $devices($k) narrowest])}]
     }
-    set cell(end) [slice_end_cell slice_end]
+    for {set k 1} {$k < 16} {incr k} {
+        set cell($k) [cmp_slice_finish slice_$k $devices($k) $pitch]
+    }
+    # the end cells' dummies copy the middle of the row
+    set cell(end) [slice_end_cell slice_end [dict get $parameters c8] $y_fine]
     set cell(sample) [sample_switch_cell sample_switch]
     set cell(fold) [fold_switch_cell fold_switch]
     set cell(reset) [reset_switch_cell reset_switch]
@@ -177,8 +185,8 @@ proc top::draw {} {
     for {set k 1} {$k < 16} {incr k} {place slice_$k xc$k $x($k) $row_y}
     place slice_end end_right $x_end_right $row_y
     place slice_msb xdummy $x_dummy $row_y
-    bridge [expr {$msb_x + $msb_w}] $x_end_left
-    bridge [expr {$x_end_right + $end_w}] $x_dummy
+    bridge [expr {$msb_x + $msb_w}] $x_end_left $cell(msb) $cell(end)
+    bridge [expr {$x_end_right + $end_w}] $x_dummy $cell(end) $cell(msb)
     set row_top [expr {$row_y + [dict get $cell(msb) height]}]
     set top_edge [expr {$row_top + 12.0}]
 
@@ -217,12 +225,12 @@ proc top::draw {} {
     }
 
     # fine slice inputs down to the bus
-    set in_x [expr {([lindex [dict get $cell(1) in] 1] + [lindex [dict get $cell(1) in] 3]) / 2}]
     for {set k 1} {$k < 16} {incr k} {
-        column [expr {$x($k) + $in_x}] $y_bus $row_y
-        via2 [expr {$x($k) + $in_x}] $y_bus
+        set in_x($k) [expr {$x($k) + ([lindex [dict get $cell($k) in] 1] + [lindex [dict get $cell($k) in] 3]) / 2}]
+        column $in_x($k) $y_bus $row_y
+        via2 $in_x($k) $y_bus
     }
-    track [expr {$x(1) + $in_x - 0.2}] [expr {$x(15) + $in_x + 0.2}] $y_bus
+    track [expr {$in_x(1) - 0.2}] [expr {$in_x(15) + 0.2}] $y_bus
     # msb and dummy inputs down to a1 and a2
     set msb_in [expr {([lindex [dict get $cell(msb) in] 1] + [lindex [dict get $cell(msb) in] 3]) / 2}]
     foreach xs [list $x(0) $x_dummy] {
@@ -307,10 +315,10 @@ proc top::draw {} {
         set ly($name) [list $y0 $y1]
     }
     set logic_top [expr {$row_y + [dict get $cell(logic) height]}]
-    set rail_preset [expr {$row_y + 6.04}]
-    set rail_clk [expr {$row_y + 9.55}]
-    set preset_m4 [expr {$row_y + 7.0}]
-    set msb_preset_m4 [expr {$row_y + 8.0}]
+    set rail_preset [expr {$upper + 6.04}]
+    set rail_clk [expr {$upper + 9.55}]
+    set preset_m4 [expr {$upper + 7.0}]
+    set msb_preset_m4 [expr {$upper + 8.0}]
     # amp0 from the top of the msb
     set amp_x [expr {$x(0) + ([lindex [dict get $cell(msb) amp] 1] + [lindex [dict get $cell(msb) amp] 3]) / 2}]
     set y_amp [expr {$row_top + 0.8}]
@@ -462,7 +470,7 @@ proc top::draw {} {
     label_port vcm metal2 [expr {$x_sample2 + $sample_w - 0.1}] [expr {$y_high_switch + 0.62}] [expr {$x_vcm + 0.2}] [expr {$y_high_switch + 1.22}]
 
     # Supplies: a met2 strap each at both edges, joined by met4 trunks at the bottom.
-    set y_strap_top [expr {$row_y + 8.52}]
+    set y_strap_top [expr {$upper + 8.52}]
     rect metal2 [expr {$x_vss_left - 0.4}] $y_vss_trunk [expr {$x_vss_left + 0.4}] $y_strap_top
     rect metal2 [expr {$x_vdd_left - 0.4}] $y_vdd_trunk [expr {$x_vdd_left + 0.4}] $y_strap_top
     rect metal2 [expr {$x_vdd_right - 0.4}] $y_vdd_trunk [expr {$x_vdd_right + 0.4}] $y_strap_top
@@ -482,7 +490,7 @@ proc top::draw {} {
     # row rails out to the straps at both ends
     set row_end [expr {$x_dummy + $msb_w}]
     foreach {y0 y1 x_strap_l x_strap_r} [list $row_y [expr {$row_y + 0.48}] $x_vss_left $x_vss_right \
-            [expr {$row_y + 7.73}] [expr {$row_y + 8.52}] $x_vdd_left $x_vdd_right] {
+            [expr {$upper + 7.73}] [expr {$upper + 8.52}] $x_vdd_left $x_vdd_right] {
         rect metal1 [expr {$x_strap_l - 0.4}] $y0 $msb_x $y1
         rect metal1 $row_end $y0 [expr {$x_strap_r + 0.4}] $y1
         foreach xs [list $x_strap_l $x_strap_r] {
@@ -490,8 +498,8 @@ proc top::draw {} {
         }
     }
     # the logic's supply pins onto the row's rails
-    column $lx(vdd) [lindex $ly(vdd) 1] [expr {$row_y + 8.3}] 0.3
-    via1 $lx(vdd) [expr {$row_y + 8.12}]
+    column $lx(vdd) [lindex $ly(vdd) 1] [expr {$upper + 8.3}] 0.3
+    via1 $lx(vdd) [expr {$upper + 8.12}]
     via1 $lx(vss) [expr {$row_y + 0.24}]
     # switches' rails to the left straps
     rect metal1 [expr {$x_vss_left - 0.4}] $y_sw $x_s1 [expr {$y_sw + 0.48}]

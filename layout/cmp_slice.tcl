@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 namespace eval ::cmp_slice_lib {
     namespace import ::draw::*
-    # fine slice pitch, latch plus one tap cell
-    variable pitch 7.82
+    # narrowest slice, the latch plus one tap cell
+    variable latch_width 7.82
     # vdd rail centre, on the flipped latch's VPWR
     variable y_vdd 8.28
     # vss rail centre at the top, on the latch's VGND
@@ -225,44 +225,135 @@ proc ::cmp_slice_lib::flipped_cell {cell name x} {
     move to [format %.3fum [expr {$x + $a}]] [format %.3fum [expr {$y_vdd - 0.24}]]
 }
 
-proc cmp_slice_cell {name wp lp w3 wn l3 fingers wgn wgp lg} {
-    return [::cmp_slice_lib::slice $name $wp $lp $w3 $wn $l3 $fingers $wgn $wgp $lg]
+# A comparator in two steps: its devices first, which fix the width it needs, then its
+# rails, latch and wiring at the given width. The array draws the fine slices' devices
+# before any rail, so that all of them take the widest one's pitch. Cells that stand
+# side by side take one nmos top, y_ndiff, since each cell's well overhangs its sides.
+proc cmp_slice_devices {name parameters {y_ndiff {}}} {
+    return [::cmp_slice_lib::devices $name $parameters $y_ndiff]
 }
 
-proc slice_end_cell {name} {
-    return [::cmp_slice_lib::slice_end $name]
+proc cmp_slice_finish {name devices width} {
+    return [::cmp_slice_lib::finish $name $devices $width]
 }
 
-proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
-    variable pitch
+# a comparator at the narrowest width that its devices and the latch allow
+proc cmp_slice_cell {name parameters} {
+    set devices [cmp_slice_devices $name $parameters]
+    return [cmp_slice_finish $name $devices [dict get $devices narrowest]]
+}
+
+proc slice_end_cell {name parameters {y_ndiff {}}} {
+    return [::cmp_slice_lib::slice_end $name $parameters $y_ndiff]
+}
+
+# the highest nmos top that every one of the given comparators allows
+proc cmp_slice_nmos_top {parameter_sets} {
+    return [::cmp_slice_lib::nmos_top $parameter_sets]
+}
+
+# Raises all but the bottom rail by the same amount in every cell of the row, where the
+# tallest M3 finger needs more height; returns the amount. Each group of comparators
+# shares one nmos top.
+proc cmp_slice_fit_row {groups} {
+    return [::cmp_slice_lib::fit_row $groups]
+}
+
+proc ::cmp_slice_lib::fit_row {groups} {
     variable y_vdd
     variable y_gnd
     variable height
     variable y_pdiff
     variable preset_rail
-    variable x_m3
-    load $name -force
-    box_um 0 0 0 0
-    set nf $fingers
-    set off {guard 0 full_metal 1}
-
-    # nmos diffusions share one top so that M2 and M3 meet at s without a jog
-    set y_ndiff [expr {$y_pdiff - 1.14 - $wgp}]
-    if {$y_ndiff - $w3 / $nf < 0.75} {
-        error "cmp_slice_cell $name: M3 finger of [expr {$w3 / $nf}] um does not fit the height"
+    variable clk_rail
+    set lift 0
+    foreach group $groups {
+        set top [nmos_top $group]
+        foreach parameters $group {
+            set need [expr {[dict get $parameters w3] / [dict get $parameters fingers3] + 0.75 - $top}]
+            set lift [expr {max($lift, ceil($need / 0.01 - 1e-6) * 0.01)}]
+        }
     }
-    # x bar above the nmos diffusions
-    set xb0 [expr {$y_ndiff + 0.16}]
-    set xb1 [expr {$y_ndiff + 0.45}]
+    set y_vdd [expr {$y_vdd + $lift}]
+    set y_gnd [expr {$y_gnd + $lift}]
+    set height [expr {$height + $lift}]
+    set y_pdiff [expr {$y_pdiff + $lift}]
+    set preset_rail [lmap y $preset_rail {expr {$y + $lift}}]
+    set clk_rail [lmap y $clk_rail {expr {$y + $lift}}]
+    return $lift
+}
 
+# Top of the nmos diffusions: under the gain stage pmos with the gates' contacts between
+# them, and 0.34 um from M1's well, which reaches 0.31 um below its diffusion. With
+# several fingers M1's sources also clear the drain bar that runs under them.
+proc ::cmp_slice_lib::nmos_top {parameter_sets} {
+    variable y_pdiff
+    set top 1e9
+    foreach parameters $parameter_sets {
+        dict with parameters {}
+        set m1_gap [expr {$fingers > 1 ? 1.06 : 0.65}]
+        set top [expr {min($top, $y_pdiff - max(1.14 + $wgp, $wp / $fingers + $m1_gap))}]
+    }
+    return $top
+}
+
+# a given nmos top, or the comparator's own
+proc ::cmp_slice_lib::top_for {name parameters y_ndiff} {
+    set own [nmos_top [list $parameters]]
+    if {$y_ndiff eq ""} {return $own}
+    if {$y_ndiff > $own + 1e-6} {
+        error "$name: nmos top at $y_ndiff um, above the $own um that its devices allow"
+    }
+    return $y_ndiff
+}
+
+# rounds a width up to whole sites of the kit's cells
+proc ::cmp_slice_lib::sites {width} {
+    return [expr {ceil($width / 0.46 - 1e-6) * 0.46}]
+}
+
+# The first stage: M3, then M2 beside it, and M1 over M2. The nmos diffusions share
+# one top, y_ndiff, so that M2 and M3 meet at s without a jog.
+proc ::cmp_slice_lib::first_stage {parameters y_ndiff} {
+    variable y_pdiff
+    variable x_m3
+    dict with parameters {}
+    set off {guard 0 full_metal 1}
+    if {$y_ndiff - $w3 / $fingers3 < 0.75} {
+        error "M3 finger of [expr {$w3 / $fingers3}] um does not fit the height"
+    }
     # current source, gate contacts on top only, sources run down to vss
     set m3 [device_at m3 sky130_fd_pr__nfet_01v8_lvt $x_m3 $y_ndiff \
-        w [expr {$w3 / $nf}] l $l3 nf $nf topc 1 botc 0 {*}$off]
+        w [expr {$w3 / $fingers3}] l $l3 nf $fingers3 topc 1 botc 0 {*}$off]
     # input nmos beside M3 in the same orientation, so that the pair sees the same
     # implant shadow and poly direction in every slice, and s stays short
     set x_m2 [expr {[dict get $m3 x1] + 0.3}]
     set m2 [device_at m2 sky130_fd_pr__nfet_01v8_lvt $x_m2 $y_ndiff \
-        w [expr {$wn / $nf}] l 0.3 nf $nf topc 0 botc 1 {*}$off]
+        w [expr {$wn / $fingers}] l $l2 nf $fingers topc 0 botc 1 {*}$off]
+    # input pmos, its last drain strip over M2's
+    set m1w [lindex [diff_offset sky130_fd_pr__pfet_01v8_lvt \
+        w [expr {$wp / $fingers}] l $lp nf $fingers topc 1 botc 0 {*}$off] 3]
+    set m2_end [lindex [strip $m2 end] 2]
+    set m1 [device_at m1 sky130_fd_pr__pfet_01v8_lvt [expr {$m2_end + 0.21 - $m1w}] $y_pdiff \
+        w [expr {$wp / $fingers}] l $lp nf $fingers topc 1 botc 0 {*}$off]
+    return [list $m3 $m2 $m1]
+}
+
+proc ::cmp_slice_lib::devices {name parameters y_ndiff} {
+    variable latch_width
+    variable y_pdiff
+    load $name -force
+    box_um 0 0 0 0
+    set wgn [dict get $parameters wgn]
+    set wgp [dict get $parameters wgp]
+    set lg [dict get $parameters lg]
+    set off {guard 0 full_metal 1}
+
+    set y_ndiff [top_for $name $parameters $y_ndiff]
+    if {[catch {first_stage $parameters $y_ndiff} stage]} {
+        error "cmp_slice_cell $name: $stage"
+    }
+    lassign $stage m3 m2 m1
     set x_in [expr {[dict get $m2 x1] + 0.26}]
 
     # gain stage nmos, its gate faces M4's
@@ -282,16 +373,7 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     set x_m8 [expr {$xr + 0.23}]
     set m8 [device_at m8 sky130_fd_pr__nfet_01v8 $x_m8 $y_ndiff \
         w 0.42 l 0.15 nf 1 topc 1 botc 0 {*}$off]
-    set width [expr {max($pitch, [dict get $m8 x1] + 0.2)}]
-    set width [expr {ceil($width / 0.46 - 1e-6) * 0.46}]
-    if {$nf == 1} {set width $pitch}
 
-    # input pmos, its last drain strip over M2's
-    set m1w [lindex [diff_offset sky130_fd_pr__pfet_01v8_lvt \
-        w [expr {$wp / $nf}] l $lp nf $nf topc 1 botc 0 {*}$off] 3]
-    set m2_end [lindex [strip $m2 end] 2]
-    set m1 [device_at m1 sky130_fd_pr__pfet_01v8_lvt [expr {$m2_end + 0.21 - $m1w}] $y_pdiff \
-        w [expr {$wp / $nf}] l $lp nf $nf topc 1 botc 0 {*}$off]
     # gain stage pmos over M5, gates facing
     set m5x [lindex [centre [lindex [dict get $m5 top] 0]] 0]
     set m4w [lindex [diff_offset sky130_fd_pr__pfet_01v8 \
@@ -305,6 +387,29 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     set m7 [device_at m7 sky130_fd_pr__pfet_01v8 [expr {$m8x - $m7w / 2.0}] $y_pdiff \
         w 0.42 l 0.15 nf 1 topc 0 botc 1 {*}$off]
 
+    # Never narrower than the latch and its tap. The next cell's M3 stands 0.2 um in
+    # from its left edge, so 0.07 um beyond M8 keeps the diffusions 0.27 um apart.
+    set narrowest [sites [expr {max($latch_width, [dict get $m8 x1] + 0.07)}]]
+    return [dict create m1 $m1 m2 $m2 m3 $m3 m4 $m4 m5 $m5 m6 $m6 m7 $m7 m8 $m8 m9 $m9 \
+        fingers [dict get $parameters fingers] fingers3 [dict get $parameters fingers3] \
+        y_ndiff $y_ndiff x_in $x_in m8x $m8x narrowest $narrowest]
+}
+
+proc ::cmp_slice_lib::finish {name devices width} {
+    variable y_vdd
+    variable y_gnd
+    variable height
+    variable preset_rail
+    dict with devices {}
+    if {$width < $narrowest} {
+        error "cmp_slice_cell $name: needs $narrowest um, not $width"
+    }
+    load $name
+    box_um 0 0 0 0
+    # x bar above the nmos diffusions
+    set xb0 [expr {$y_ndiff + 0.16}]
+    set xb1 [expr {$y_ndiff + 0.45}]
+
     # latch and its tap at the top, away from the input
     flipped_cell sky130_fd_sc_hd__dfxtp_1 x1 0
     flipped_cell sky130_fd_sc_hd__tapvpwrvgnd_1 tap 7.36
@@ -315,24 +420,59 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     met3_rails $width
     set y_rail_vdd [expr {$y_vdd - 0.2}]
 
+    # Several M2 fingers under 0.26 um get every other gate contact on top from the
+    # kit's generator, where the x bar would run. Their drains then reach x on met2
+    # over those contacts, s runs on a met2 row of its own below, and the x bar
+    # starts beyond the input column.
+    set split [llength [dict get $m2 top]]
+    set bottom_bar [gate_bar $m2 bottom {} [expr {$x_in + 0.16}]]
+    if {$split} {
+        set top_bar [gate_bar $m2 top {} [expr {$x_in + 0.16}]]
+        set s_y [expr {[lindex $bottom_bar 3] + 0.3}]
+        set x_y [expr {[lindex $top_bar 1] - 0.3}]
+        if {$x_y - $s_y < 0.46} {
+            error "cmp_slice_cell $name: M2 finger too short for both its via rows"
+        }
+        set in_mid [expr {([lindex $top_bar 1] + [lindex $top_bar 3]) / 2.0}]
+        via1 $x_in $in_mid
+        set xu0 [expr {max($y_ndiff + 0.6, $in_mid + 0.3)}]
+    } else {
+        # s at the middle of the shorter finger, within both diffusions
+        set s_y [expr {max([lindex [centre [lindex [dict get $m2 sd] 0]] 1], [lindex [centre [lindex [dict get $m3 sd] 0]] 1])}]
+        set xu0 [expr {$y_ndiff + 0.6}]
+    }
+    if {$s_y - 0.16 < [dict get $m3 dy0]} {
+        error "cmp_slice_cell $name: M3 finger too short to reach s"
+    }
+    # M1's drains meet on a bar of their own above the x bar, clear of M3's gate
+    # where the fingered M1 overhangs M3, and as tall as a via where M2's drains land
+    set xu1 [expr {$xu0 + ($split ? 0.32 : 0.29)}]
+    set xu_y [expr {($xu0 + $xu1) / 2.0}]
+
     # M3: sources to vss, drains to s, gate to vcal
-    set s_y [lindex [centre [lindex [dict get $m2 sd] 0]] 1]
-    for {set i 0} {$i <= $nf} {incr i 2} {strip_to $m3 $i 0.3}
+    for {set i 0} {$i <= $fingers3} {incr i 2} {strip_to $m3 $i 0.3}
     set s_x0 1e9; set s_x1 -1e9
-    for {set i 1} {$i <= $nf} {incr i 2} {
+    for {set i 1} {$i <= $fingers3} {incr i 2} {
         set x [strip_via $m3 $i $s_y]
         set s_x0 [expr {min($s_x0, $x)}]
     }
-    # M2: sources to s, drains up to the x bar, gate to in
-    for {set i 0} {$i <= $nf} {incr i 2} {
+    # M2: sources to s, drains to x, gate to in
+    for {set i 0} {$i <= $fingers} {incr i 2} {
         set x [strip_via $m2 $i $s_y]
         set s_x1 [expr {max($s_x1, $x)}]
     }
     rect metal2 $s_x0 [expr {$s_y - 0.13}] $s_x1 [expr {$s_y + 0.13}]
-    for {set i 1} {$i <= $nf} {incr i 2} {strip_to $m2 $i $xb1}
-    set g [gate_bar $m2 bottom {} [expr {$x_in + 0.16}]]
-    set in_low [expr {[lindex $g 1] - 0.09}]
-    rect metal1 [expr {$x_in - 0.16}] $in_low [expr {$x_in + 0.16}] [lindex $g 3]
+    for {set i 1} {$i <= $fingers} {incr i 2} {
+        if {$split} {
+            set x [strip_via $m2 $i $x_y]
+            rect metal2 [expr {$x - 0.13}] $x_y [expr {$x + 0.13}] $xu_y
+            via1 $x $xu_y
+        } else {
+            strip_to $m2 $i $xb1
+        }
+    }
+    set in_low [expr {[lindex $bottom_bar 1] - 0.09}]
+    rect metal1 [expr {$x_in - 0.16}] $in_low [expr {$x_in + 0.16}] [lindex $bottom_bar 3]
     via1 $x_in [expr {$in_low + 0.16}]
     # M3 gate to vcal, from its first finger straight up to the top edge
     set g [gate_bar $m3 top]
@@ -342,23 +482,21 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     via1 $vcal_x $vcal_y
     rect metal2 [expr {$vcal_x - 0.07}] $vcal_y [expr {$vcal_x + 0.07}] $height
 
-    # M1: drains down to the x bar, sources to vdd through met2, gate to in
-    # M1's drains meet on a bar of their own above the x bar, clear of M3's gate
-    # where the fingered M1 overhangs M3
-    set xu0 [expr {$y_ndiff + 0.6}]
-    set xu1 [expr {$y_ndiff + 0.89}]
-    for {set i 1} {$i <= $nf} {incr i 2} {strip_to $m1 $i $xu0}
-    lassign [strip $m2 [expr {$nf % 2 ? $nf : $nf - 1}]] a - c
-    strip_to $m2 [expr {$nf % 2 ? $nf : $nf - 1}] $xu1
-    rect metal1 [expr {min($a, [lindex [strip $m1 1] 0])}] $xu0 $c $xu1
+    # M1: drains down to their bar, sources to vdd through met2, gate to in
+    for {set i 1} {$i <= $fingers} {incr i 2} {strip_to $m1 $i $xu0}
+    set last [expr {$fingers % 2 ? $fingers : $fingers - 1}]
+    lassign [strip $m2 $last] a - c
+    if {!$split} {strip_to $m2 $last $xu1}
+    set xu_x0 [expr {min([lindex [strip $m2 1] 0], [lindex [strip $m1 1] 0])}]
+    rect metal1 $xu_x0 $xu0 $c $xu1
     set vdd_y [lindex [centre [lindex [dict get $m1 sd] 0]] 1]
     set v_x0 1e9; set v_x1 -1e9
-    for {set i 0} {$i <= $nf} {incr i 2} {
+    for {set i 0} {$i <= $fingers} {incr i 2} {
         set x [strip_via $m1 $i $vdd_y]
         set v_x0 [expr {min($v_x0, $x)}]
         set v_x1 [expr {max($v_x1, $x)}]
     }
-    if {$nf > 1} {rect metal2 $v_x0 [expr {$vdd_y - 0.13}] $v_x1 [expr {$vdd_y + 0.13}]}
+    if {$fingers > 1} {rect metal2 $v_x0 [expr {$vdd_y - 0.13}] $v_x1 [expr {$vdd_y + 0.13}]}
     rect metal2 [expr {$v_x0 - 0.13}] $vdd_y [expr {$v_x0 + 0.13}] $y_rail_vdd
     via1 $v_x0 $y_rail_vdd
     set g [gate_bar $m1 top {} [expr {$x_in + 0.16}]]
@@ -368,13 +506,19 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     rect metal2 [expr {$x_in - 0.1}] 0 [expr {$x_in + 0.1}] $in_high
 
     # x bar joins M2 and M1 drains, the gain stage gates, M6's drain and M9
-    set xb_x0 [lindex [strip $m2 1] 0]
+    if {$split} {
+        set xb_x0 [expr {$x_in + 0.31}]
+    } else {
+        set xb_x0 [lindex [strip $m2 1] 0]
+    }
     set xb_x1 [lindex [strip $m9 1] 2]
     rect metal1 $xb_x0 $xb0 $xb_x1 $xb1
     # M5 and M4: gates joined across the gap, sources to the rails
     set g5 [gate_bar $m5 top]
     set g4 [gate_bar $m4 bottom]
     rect metal1 [lindex $g5 0] [lindex $g5 1] [lindex $g5 2] [lindex $g4 3]
+    # with M2's drains on met2, the drain bar reaches x at the gain stage's gates
+    if {$split} {rect metal1 $c $xu0 [lindex $g5 2] $xu1}
     strip_to $m5 0 0.3
     strip_to $m4 0 $y_rail_vdd
     # amp on met2, from M5's drain through M4's drain up to the top edge
@@ -438,6 +582,7 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     dict set ports vcal [pin vcal metal2 [expr {$vcal_x - 0.07}] $vcal_y [expr {$vcal_x + 0.07}] $height]
     dict set ports amp [pin amp metal2 [expr {$amp_x - 0.07}] $amp_y5 [expr {$amp_x + 0.07}] $height]
     dict set ports out [pin out metal2 6.98 $q_y 7.12 $height]
+    dict set ports nwell_bottom $nwell_bottom
     dict set ports width $width
     dict set ports height $height
     box_um 0 0 $width $height
@@ -445,38 +590,33 @@ proc ::cmp_slice_lib::slice {name wp lp w3 wn l3 fingers wgn wgp lg} {
     return $ports
 }
 
-proc ::cmp_slice_lib::slice_end {name} {
+# dummy first-stage devices of the given comparator, every terminal on its rail
+proc ::cmp_slice_lib::slice_end {name parameters y_ndiff} {
     variable y_vdd
     variable height
-    variable y_pdiff
-    variable x_m3
     load $name -force
-    set off {guard 0 full_metal 1}
-    # footprint of slice c8, the middle of the row
-    set wgp 0.42
-    set y_ndiff [expr {$y_pdiff - 1.14 - $wgp}]
-    set m3 [device_at m3 sky130_fd_pr__nfet_01v8_lvt $x_m3 $y_ndiff w 2.0 l 1.0 nf 1 topc 1 botc 0 {*}$off]
-    set m2 [device_at m2 sky130_fd_pr__nfet_01v8_lvt [expr {[dict get $m3 x1] + 0.3}] $y_ndiff \
-        w 0.5 l 0.3 nf 1 topc 0 botc 1 {*}$off]
-    set m1w [lindex [diff_offset sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1.0 nf 1 topc 1 botc 0 {*}$off] 3]
-    set m2_end [lindex [strip $m2 end] 2]
-    set m1 [device_at m1 sky130_fd_pr__pfet_01v8_lvt [expr {$m2_end + 0.21 - $m1w}] $y_pdiff \
-        w 0.42 l 1.0 nf 1 topc 1 botc 0 {*}$off]
-    set width 3.68
+    box_um 0 0 0 0
+    set y_ndiff [top_for $name $parameters $y_ndiff]
+    if {[catch {first_stage $parameters $y_ndiff} stage]} {
+        error "slice_end_cell $name: $stage"
+    }
+    lassign $stage m3 m2 m1
+    set width [sites [expr {max(3.68, [dict get $m2 x1] + 0.2, [dict get $m1 x1] + 0.2)}]]
 
     vss_rail $width
     flipped_cell sky130_fd_sc_hd__tapvpwrvgnd_1 tap [expr {$width - 0.46}]
-    upper_rails $width [dict get $m1 y0]
+    set nwell_bottom [dict get $m1 y0]
+    upper_rails $width $nwell_bottom
     met3_rails $width
-    # dummies shorted to their own rail
     lassign [gate_bar $m3 top] - - - t
-    rect metal1 [lindex [strip $m3 0] 0] 0.3 [lindex [strip $m3 1] 2] $t
+    rect metal1 [lindex [strip $m3 0] 0] 0.3 [lindex [strip $m3 end] 2] $t
     gate_bar $m2 bottom
-    rect metal1 [lindex [strip $m2 0] 0] 0.3 [lindex [strip $m2 1] 2] [lindex [strip $m2 1] 3]
+    rect metal1 [lindex [strip $m2 0] 0] 0.3 [lindex [strip $m2 end] 2] [lindex [strip $m2 end] 3]
     lassign [gate_bar $m1 top] - - - t
-    rect metal1 [lindex [strip $m1 0] 0] [lindex [strip $m1 0] 1] [lindex [strip $m1 1] 2] [expr {$y_vdd - 0.2}]
+    rect metal1 [lindex [strip $m1 0] 0] [lindex [strip $m1 0] 1] [lindex [strip $m1 end] 2] [expr {$y_vdd - 0.2}]
 
     set ports [rail_ports $width]
+    dict set ports nwell_bottom $nwell_bottom
     dict set ports width $width
     dict set ports height $height
     box_um 0 0 $width $height

@@ -20,14 +20,16 @@ xcs2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * the held sample from there. Low in power-down with phi_r.
 xmsb_delay phi_l vss vss vdd vdd msb_delay sky130_fd_sc_hd__clkdlybuf4s50_1
 xmsb_preset phi_r msb_delay vss vss vdd vdd msb_preset_logic sky130_fd_sc_hd__and2_1
-* the msb's and the dummy's preset switches over 140 um of met4, which the and2 alone
+* the msb's and the dummy's preset switches over 150 um of met4, which the and2 alone
 * released 0.3 ns late
 xmsb_preset_buffer msb_preset_logic vss vss vdd vdd msb_preset sky130_fd_sc_hd__buf_4
-* msb comparator and its dummy on cs2, four fingers of a fine slice: the early latch
-* captures 0.7 ns after sampling, and the capacitor does not mind the load. Fingers
-* keep each device's width, and so its model bin, the same as in the fine slices.
-xmsb a1 vcal0 phi_l msb_preset dec0 amp0 vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 fingers3=4 wgn=1.0 wgp=2.0 lg=0.15
-xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=1.68 lp=1.02 wn=2.0 w3=12.56 l3=1.0 fingers=4 fingers3=4 wgn=1.0 wgp=2.0 lg=0.15
+* msb comparator and its dummy on cs2, four fingers of a fine slice's M1 and M2 and eight
+* of its M3: the early latch captures 0.7 ns after sampling, and the capacitor does not
+* mind the load. M1 and M2 sized for first-stage current at ss cold, in fingers as wide
+* as a fine slice's, M3 at 0.5 um for its resistance matching at low overdrive, and lp
+* and w3 to keep the threshold in its trim window.
+xmsb a1 vcal0 phi_l msb_preset dec0 amp0 vdd vss cmp_slice wp=3.36 lp=0.70 wn=4.0 l2=0.2 w3=20.84 l3=0.5 fingers=4 fingers3=8 wgn=1.0 wgp=2.0 lg=0.15
+xdummy a2 vcal0 phi_l msb_preset dummy dummy_amp vdd vss cmp_slice wp=3.36 lp=0.70 wn=4.0 l2=0.2 w3=20.84 l3=0.5 fingers=4 fingers3=8 wgn=1.0 wgp=2.0 lg=0.15
 
 * early msb latch for the fold only. The trim search reads dec0 from the rising-edge
 * latch, because Vcal has had only 0.7 ns to settle when the early latch captures.
@@ -42,7 +44,7 @@ xearly_n early_d amp0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 xearly phi_m early_d vss vss vdd vdd early_q msb_early sky130_fd_sc_hd__dfxbp_1
 
 * fold select from the early msb decision, each select and its inverse from its own gate
-* so that neither waits on the other, driving 90 um of wire to the fold switches
+* so that neither waits on the other, driving 95 um of wire to the fold switches
 xfold1 phi_f msb_early vss vss vdd vdd s1 sky130_fd_sc_hd__and2_4
 xfold1b phi_f msb_early vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_2
 xfold2 msb_early phi_f vss vss vdd vdd s2 sky130_fd_sc_hd__and2b_4
@@ -56,25 +58,26 @@ xreset bus vcm phi_r phi_rb vdd vss reset_switch
 * where the bus reset left it. phi_m and phi_f are low in power-down.
 * releases the preset a buffer delay after the fold, once the bus has nearly settled
 xrelease phi_f vss vss vdd vdd release sky130_fd_sc_hd__clkdlybuf4s50_1
-* fifteen preset switches and 120 um of rail, which a minimum gate held to a slow ramp
+* fifteen preset switches and 130 um of rail, which a minimum gate held to a slow ramp
 xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_4
 
-* fine comparators: pmos length sets each threshold at mid trim and M3 width
-* the trim gain, so that every slice follows the coarse ladder's replica of slice 8
-xc1 bus vcal1 phi_l preset dec1 amp1 vdd vss cmp_slice wp=0.42 lp=0.99 w3=3.06 l3=1.0
-xc2 bus vcal2 phi_l preset dec2 amp2 vdd vss cmp_slice wp=0.42 lp=0.96 w3=2.98 l3=1.0
-xc3 bus vcal3 phi_l preset dec3 amp3 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.91 l3=1.0
-xc4 bus vcal4 phi_l preset dec4 amp4 vdd vss cmp_slice wp=0.42 lp=0.94 w3=2.70 l3=1.0
-xc5 bus vcal5 phi_l preset dec5 amp5 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.59 l3=1.0
-xc6 bus vcal6 phi_l preset dec6 amp6 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.44 l3=1.0
-xc7 bus vcal7 phi_l preset dec7 amp7 vdd vss cmp_slice wp=0.42 lp=0.93 w3=2.30 l3=1.0
-xc8 bus vcal8 phi_l preset dec8 amp8 vdd vss cmp_slice wp=0.42 lp=1.00 w3=2.00 l3=1.0
-xc9 bus vcal9 phi_l preset dec9 amp9 vdd vss cmp_slice wp=0.42 lp=0.72 w3=2.69 l3=1.0
-xc10 bus vcal10 phi_l preset dec10 amp10 vdd vss cmp_slice wp=0.42 lp=0.60 w3=3.15 l3=1.0
-xc11 bus vcal11 phi_l preset dec11 amp11 vdd vss cmp_slice wp=0.42 lp=0.53 w3=3.46 l3=1.0
-xc12 bus vcal12 phi_l preset dec12 amp12 vdd vss cmp_slice wp=0.42 lp=0.47 w3=3.77 l3=1.0
-xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.42 lp=0.45 w3=3.87 l3=1.0
-xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.42 lp=0.43 w3=3.97 l3=1.0
-xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.42 lp=0.41 w3=4.05 l3=1.0
+* fine comparators: M1 and M2 sized for first-stage current at ss cold, M3 at 0.5 um for
+* its resistance matching at low overdrive, lp and w3 per slice to keep each threshold
+* in its trim window. c15 is wider, its pmos at the kit's minimum length of 0.35 um.
+xc1 bus vcal1 phi_l preset dec1 amp1 vdd vss cmp_slice wp=0.84 lp=0.58 wn=1.0 l2=0.2 w3=6.12 l3=0.5 fingers3=2
+xc2 bus vcal2 phi_l preset dec2 amp2 vdd vss cmp_slice wp=0.84 lp=0.48 wn=1.0 l2=0.2 w3=7.45 l3=0.5 fingers3=2
+xc3 bus vcal3 phi_l preset dec3 amp3 vdd vss cmp_slice wp=0.84 lp=0.41 wn=1.0 l2=0.2 w3=9.27 l3=0.5 fingers3=2
+xc4 bus vcal4 phi_l preset dec4 amp4 vdd vss cmp_slice wp=0.84 lp=0.62 wn=1.0 l2=0.2 w3=4.70 l3=0.5 fingers3=2
+xc5 bus vcal5 phi_l preset dec5 amp5 vdd vss cmp_slice wp=0.84 lp=0.55 wn=1.0 l2=0.2 w3=5.11 l3=0.5 fingers3=2
+xc6 bus vcal6 phi_l preset dec6 amp6 vdd vss cmp_slice wp=0.84 lp=0.57 wn=1.0 l2=0.2 w3=4.70 l3=0.5 fingers3=2
+xc7 bus vcal7 phi_l preset dec7 amp7 vdd vss cmp_slice wp=0.84 lp=0.54 wn=1.0 l2=0.2 w3=4.75 l3=0.5 fingers3=2
+xc8 bus vcal8 phi_l preset dec8 amp8 vdd vss cmp_slice wp=0.84 lp=0.50 wn=1.0 l2=0.2 w3=5.00 l3=0.5 fingers3=2
+xc9 bus vcal9 phi_l preset dec9 amp9 vdd vss cmp_slice wp=0.84 lp=0.47 wn=1.0 l2=0.2 w3=5.22 l3=0.5 fingers3=2
+xc10 bus vcal10 phi_l preset dec10 amp10 vdd vss cmp_slice wp=0.84 lp=0.44 wn=1.0 l2=0.2 w3=5.43 l3=0.5 fingers3=2
+xc11 bus vcal11 phi_l preset dec11 amp11 vdd vss cmp_slice wp=0.84 lp=0.42 wn=1.0 l2=0.2 w3=5.62 l3=0.5 fingers3=2
+xc12 bus vcal12 phi_l preset dec12 amp12 vdd vss cmp_slice wp=0.84 lp=0.40 wn=1.0 l2=0.2 w3=5.81 l3=0.5 fingers3=2
+xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.84 lp=0.38 wn=1.0 l2=0.2 w3=5.99 l3=0.5 fingers3=2
+xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.84 lp=0.36 wn=1.0 l2=0.2 w3=6.15 l3=0.5 fingers3=2
+xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.91 lp=0.35 wn=1.0 l2=0.2 w3=6.58 l3=0.5 fingers3=2
 
 .ends cmp_array
