@@ -86,11 +86,11 @@ The comparator array is drawn in Magic by layout/cmp_array.tcl from the kit's de
 
 ![comparator array](doc/cmp_array_layout.png)
 
-The comparators stand in one row at the top, in one orientation: the msb, an end cell, comparators 1 to 15 at a pitch of 7.82 µm, an end cell and the msb's dummy. The end cells hold dummy copies of a fine comparator's M1, M2 and M3 with every terminal on its rail, so that comparators 1 and 15 see the same neighbours as the others. The msb and its dummy, four fingers of each device and 13.34 µm wide, stand 1.5 µm from the end cells, where the preset rail changes from the msb's to the fine comparators'. In every comparator M2 and M3 sit side by side in the same orientation with their diffusions' tops aligned, the input devices at the bottom of the cell and the latch at the top, so that the bus enters at the bottom and Vcal, the decision and the clocks stay at the top. Vcal and the decision leave each comparator upward on met2 to the array's top edge, and the dummy's Vcal, which is the msb's, crosses the row on met4 6 µm above it, away from the clock rail.
+The comparators stand in one row at the top, in one orientation: the msb, an end cell, comparators 1 to 15 at a pitch of 8.28 µm, an end cell and the msb's dummy. Each comparator's devices are drawn before its rails, so that the fine comparators all take the pitch of the widest, in whole 0.46 µm sites and never under the 7.82 µm of the latch and its tap. The fine comparators and the end cells share one top for their nmos diffusions, which drops where a wider M1 needs it, and everything above the bottom rail rises where the tallest M3 finger would not fit, which the present sizes do not need. The end cells hold dummy copies of comparator 8's M1, M2 and M3 with every terminal on its rail, so that comparators 1 and 15 see the same neighbours as the others. The msb and its dummy, 13.80 µm wide with four fingers of M1 and M2 and eight of M3, stand 1.5 µm from the end cells, where the preset rail changes from the msb's to the fine comparators'. The kit's generator puts every other gate contact of the msb's four 0.2 µm M2 fingers on top of the device, so M2's drains there reach the first stage's output on met2 over those contacts. In every comparator M2 and M3 sit side by side in the same orientation with their diffusions' tops aligned, the input devices at the bottom of the cell and the latch at the top, so that the bus enters at the bottom and Vcal, the decision and the clocks stay at the top. Vcal and the decision leave each comparator upward on met2 to the array's top edge, and the dummy's Vcal, which is the msb's, crosses the row on met4 6 µm above it, away from the clock rail.
 
-The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 90 µm to S1 and S2, the fine comparators' preset about 120 µm along the row and the msb's preset about 140 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase runs beside its complement, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom. The fold and reset switches are transmission gates of two 2 µm nmos and two 3 µm (fold) or 2 µm (reset) pmos fingers, so that the fold settles the drawn bus's 105 fF before the fine comparators' preset releases (doc/failures.rst).
+The bus runs on met3 under the fine comparators only. Below it, S1 and S2 are one cell drawn twice as mirror images either side of the bus reset, on the row's centre line, and Cs1 and Cs2 (22.2 µm square MIM capacitors) are mirror images about the same line, with their bottom plates' straps facing each other and each pair of sampling switches outside its capacitor. The fold and preset logic sits left of the msb, and amp0 reaches the early latch's inverter over about 20 µm of wire around the msb's top. From there the fold selects run about 95 µm to S1 and S2, the fine comparators' preset about 130 µm along the row and the msb's preset about 150 µm to the dummy, so each has a gate of its own sized for its wire. Each select and its inverse come from their own gate in parallel (an and2_4 and a nand2_2 for S1, an and2b_4 and a nand2b_2 for S2), the fine preset from an and2b_4 and the msb's preset from an and2_1 through a buf_4. The minimum gates of the first drawing held the fold and both presets back on the extraction (doc/failures.rst). The phases of the sampling switches come in on met4 along the bottom edge in the order phi_si, phi_sc, phi_sib, phi_scb, so that no phase runs beside its complement, and the supplies on met2 straps at both sides, joined by met4 trunks along the bottom. The fold and reset switches are transmission gates of two 2 µm nmos and two 3 µm (fold) or 2 µm (reset) pmos fingers, so that the fold settles the drawn bus's 105 fF before the fine comparators' preset releases (doc/failures.rst).
 
-The array is 13798 µm² with 1237 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision 4e035d5).
+The array is 14356 µm² with 1268 fF of extracted wiring capacitance, has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches (`signoff run signoff/cmp_array.toml --only drawn` at revision f69fb42). The same run on a copy with every w3 15% wider and every lp 10% longer also gave no DRC error and an LVS match, with everything above the bottom rail raised 0.60 µm for comparator 3's M3.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
