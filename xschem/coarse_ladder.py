@@ -4,16 +4,15 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TAPS = 32
 REFERENCE_UNITS = 40
-REPLICAS = 12
 
-# relative resistance of each step from t0 up, from each ladder's measured trim
-# steps at tt, ss and ff, averaged within each half of the window
-HIGH_WEIGHTS = [1.095, 1.084, 1.088, 1.073, 1.073, 1.065, 1.06, 1.054, 1.048, 1.039, 1.031, 1.031, 1.012, 1.017,
-                0.999, 0.999, 0.99, 0.983, 0.978, 0.972, 0.962, 0.963, 0.949, 0.946, 0.94, 0.936, 0.93, 0.929,
-                0.92, 0.92, 0.915]
-LOW_WEIGHTS = [1.112, 1.108, 1.096, 1.082, 1.086, 1.061, 1.066, 1.05, 1.049, 1.031, 1.032, 1.017, 1.006, 1.001,
-               0.995, 0.982, 0.947, 0.935, 0.94, 0.929, 0.931, 0.926, 0.926, 0.927, 0.93, 0.942, 0.945, 0.961,
-               0.978, 1.0, 1.036]
+# relative resistance of each step from t0 up, corrected by the trim bench's steps of every
+# comparator on the ladder at tt, ss and ff (python3 -m gumflash.sizing --grading)
+HIGH_WEIGHTS = [1.091, 1.083, 1.075, 1.067, 1.059, 1.051, 1.043, 1.035, 1.027, 1.020, 1.011, 1.003, 0.996, 0.988,
+                0.981, 0.974, 0.995, 0.989, 0.984, 0.979, 0.974, 0.969, 0.965, 0.961, 0.958, 0.955, 0.953, 0.952,
+                0.952, 0.953, 0.956]
+LOW_WEIGHTS = [1.075, 1.066, 1.055, 1.046, 1.036, 1.026, 1.017, 1.008, 0.999, 0.990, 0.982, 0.974, 0.965, 0.958,
+               0.950, 0.945, 0.993, 0.989, 0.984, 0.980, 0.977, 0.974, 0.973, 0.973, 0.974, 0.978, 0.985, 0.996,
+               1.013, 1.040, 1.081]
 # res_high_po_5p73 is about 56.6 ohm per um plus 1.28 um worth of ends at every corner
 STEP_OHMS = 194.0
 OHMS_PER_UM = 56.6
@@ -27,9 +26,9 @@ END_UM = 1.284
 # ss cold, where its loop crossed over at 1.6 MHz with 0.4 pF; 0.14 pF keeps
 # 52 degrees at ff.
 LADDERS = {
-    "coarse_ladder": {"copy": "slice 8", "replica": (1.0, 2.0), "below": 0, "weights": HIGH_WEIGHTS,
+    "coarse_ladder": {"copy": "slice 8", "replica": (0.5, 5.0), "copies": 3, "below": 0, "weights": HIGH_WEIGHTS,
                       "pins": (("b", "t0", "d34", 8), ("m", "t16", "d17", 14), ("t", "t31", "d1", 14))},
-    "coarse_ladder_low": {"copy": "slice 2", "replica": (0.96, 2.98), "below": 12, "weights": LOW_WEIGHTS,
+    "coarse_ladder_low": {"copy": "slice 2", "replica": (0.85, 5.5), "copies": 5, "below": 12, "weights": LOW_WEIGHTS,
                           "pins": (("b", "t0", "d21", 14), ("m", "t16", "d4", 14), ("t", "t31", "r12", 14))},
 }
 CAPACITOR_NOTES = {14: "0.4 pF, dominant pole", 8: "0.14 pF, slow replica at ss cold"}
@@ -54,8 +53,8 @@ class Sheet:
     def note(self, x, y, text):
         self.lines.append(f"T {{{text}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
-    def mos(self, x, y, name, model, w, l, drain, gate, source, body, note=None):
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nW={w}\nnf=1\nmult=1\n"
+    def mos(self, x, y, name, model, w, l, drain, gate, source, body, note=None, fingers=1):
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nW={w}\nnf={fingers}\nmult=1\n"
                           f"{MOS_AREAS}\nmodel={model}\nspiceprefix=X\n}}")
         self.label(x + 20, y - 30, drain, 1)
         self.label(x - 20, y, gate)
@@ -137,12 +136,13 @@ def schematic(ladder):
     for column, (end, tap, reference, size) in enumerate(ladder["pins"]):
         x0 = 600 + 900 * column
         out = f"x_{end}"
-        for copy in range(REPLICAS):
+        for copy in range(ladder["copies"]):
             y = -1000 + 300 * copy
-            note = f"replica of {ladder['copy']}, twelve copies for slew" if copy == 0 else None
-            sheet.mos(x0, y, f"M{end.upper()}P{copy}", "pfet_01v8_lvt", 0.42, lp, out, reference, "vh", "vdd", note)
-            sheet.mos(x0, y + 100, f"M{end.upper()}N{copy}", "nfet_01v8_lvt", 0.5, 0.3, out, reference, f"s_{end}", "vss")
-            sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", w3, 1.0, f"s_{end}", tap, "vss", "vss")
+            note = f"replica of {ladder['copy']}, copies for about 80 uA a ladder" if copy == 0 else None
+            sheet.mos(x0, y, f"M{end.upper()}P{copy}", "pfet_01v8_lvt", 0.84, lp, out, reference, "vh", "vdd", note)
+            sheet.mos(x0, y + 100, f"M{end.upper()}N{copy}", "nfet_01v8_lvt", 1.0, 0.2, out, reference, f"s_{end}", "vss")
+            sheet.mos(x0, y + 200, f"M{end.upper()}T{copy}", "nfet_01v8_lvt", w3, 0.5, f"s_{end}", tap, "vss", "vss",
+                      fingers=2)
         sheet.mos(x0 + 400, -1000, f"MF{end.upper()}", "nfet_01v8_lvt", 30, 0.15, "vf", out, tap, "vss",
                   "follower, 1/gm well below the ladder")
         sheet.capacitor(x0 + 400, -800, f"C{end.upper()}", out, size, CAPACITOR_NOTES[size])
