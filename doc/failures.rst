@@ -402,3 +402,32 @@ A trial outside the product made the fine comparators' gain stage a copy of that
 On the schematic the decision bench at ss moved comparators 1 and 15 from +32.32 and +35.48 mV to −1.90 and +9.80 mV, but comparator 8, whose M3 is the narrowest, stayed at the edge of the search, and at tt comparators 1, 8 and 15 read +2.96, +0.87 and −0.90 mV. The trim bench at ss gave a largest step of 0.4985 LSB, against 0.4980 before.
 On its extraction the early latch at tt ran to the edge of its search, and at ss one warm-up sample did not fold, so the trial was not taken in.
 A transient of slice 8 on the extraction before the fold switches doubled, at ss, shows why the fine comparators stay slow there. With about 20 mV of overdrive its x moved 11 mV in the 2.4 ns between the preset's release and the latch clock, since M3 at 0.51 V of Vcal holds the first stage in weak inversion at ss cold.
+
+
+The first sizing search for the new first stages diverged
+---------------------------------------------------------
+
+The per-slice fit of M1's length and M3's width to the trim window at tt, ss and ff first took full Newton steps on a finite-difference Jacobian, and it diverged on slices whose threshold turns sharply with M1's length near 0.4 µm.
+A damped step, limited to 15% in either size, mends that, but comparators 10 to 15 then jumped to a second solution with M3 twice as wide, and comparator 15 later to a 1.32 µm wide M1 at the kit's shortest length.
+gumflash/sizing.py now keeps a small pull towards the narrower M3 and bounds both sizes, and starts from the sizes of the previous search.
+
+The low ladder's replica sat at its floor at ss
+-----------------------------------------------
+
+With comparator 2 at an M1 length of 0.48 µm and M3 7.45 µm wide, its threshold at code 31 (75 mV below vcm) lay so near the level where M3 no longer degenerates the first stage that the last code needed a Vcal step of 30 mV at ss cold, against 2.2 mV in the middle of the window, while tt and ff needed 7 and 4 mV.
+No fixed grading of the ladder follows a curvature that changes so much over the corners.
+The low ladder's replica, and so comparator 2, is now 0.85 µm long with M3 5.5 µm wide, which lowers its floor, and the Vcal step at the ends of its window is within 25% of the middle at every corner.
+
+Ladder grading from an ideal servo missed the trim steps
+--------------------------------------------------------
+
+Grading the coarse ladders from the Vcal steps that an ideal servo needed to move a lone replica along a straight window gave a largest step of 0.516 LSB at tt and 0.542 LSB at ff in the trim bench, on comparators 1 to 3 at code 31.
+A replica loop holds the first stage's output at the follower's gate, a threshold voltage above its tap, rather than at the gain stage's switching point, so the pinned levels move with Vcal differently from the comparators' thresholds.
+The weights are now corrected from the trim bench's own steps of every comparator on each ladder at tt, ss and ff (`python3 -m gumflash.sizing --grading`), and the largest step became 0.443, 0.446 and 0.465 LSB.
+
+The drawing rounded M1's length
+-------------------------------
+
+M1 lengths of 0.425, 0.445 and 0.365 µm from the fit were drawn at 0.43, 0.45 and 0.37 µm, and LVS failed on the length.
+At these lengths 5 nm moves a threshold by 3 to 5 mV, so each length is now on the 10 nm grid with M3's width refitted.
+Comparator 15's M1 at 0.955 µm wide brought its well within 0.34 µm of the nmos diffusion (diff/tap.9), so it is 0.91 µm wide with M3 at 6.75 µm instead.
