@@ -416,7 +416,7 @@ The low ladder's replica sat at its floor at ss
 
 With comparator 2 at an M1 length of 0.48 µm and M3 7.45 µm wide, its threshold at code 31 (75 mV below vcm) lay so near the level where M3 no longer degenerates the first stage that the last code needed a Vcal step of 30 mV at ss cold, against 2.2 mV in the middle of the window, while tt and ff needed 7 and 4 mV.
 No fixed grading of the ladder follows a curvature that changes so much over the corners.
-The low ladder's replica, and so comparator 2, is now 0.85 µm long with M3 5.5 µm wide, which lowers its floor, and the Vcal step at the ends of its window is within 25% of the middle at every corner.
+The low ladder's replica, and so comparator 2, is now 0.85 µm long with M3 5.5 µm wide, which lowers its floor. The servo's Vcal steps, averaged over the three corners, then range from 0.93 to 1.25 times their mean, against 0.67 to 4.09 before.
 
 Ladder grading from an ideal servo missed the trim steps
 --------------------------------------------------------
