@@ -64,20 +64,23 @@ xpreset release phi_m vss vss vdd vdd preset sky130_fd_sc_hd__and2b_4
 * fine comparators: M1 and M2 sized for first-stage current at ss cold, M3 at 0.5 um for
 * its resistance matching at low overdrive, lp and w3 per slice to keep each threshold
 * in its trim window. c15 is wider, its pmos at the kit's minimum length of 0.35 um.
-xc1 bus vcal1 phi_l preset dec1 amp1 vdd vss cmp_slice wp=0.84 lp=0.91 wn=1.0 l2=0.2 w3=5.41 l3=0.5 fingers3=2
-xc2 bus vcal2 phi_l preset dec2 amp2 vdd vss cmp_slice wp=0.84 lp=0.85 wn=1.0 l2=0.2 w3=5.50 l3=0.5 fingers3=2
-xc3 bus vcal3 phi_l preset dec3 amp3 vdd vss cmp_slice wp=0.84 lp=0.8 wn=1.0 l2=0.2 w3=5.64 l3=0.5 fingers3=2
-xc4 bus vcal4 phi_l preset dec4 amp4 vdd vss cmp_slice wp=0.84 lp=0.69 wn=1.0 l2=0.2 w3=4.01 l3=0.5 fingers3=2
-xc5 bus vcal5 phi_l preset dec5 amp5 vdd vss cmp_slice wp=0.84 lp=0.63 wn=1.0 l2=0.2 w3=4.27 l3=0.5 fingers3=2
-xc6 bus vcal6 phi_l preset dec6 amp6 vdd vss cmp_slice wp=0.84 lp=0.58 wn=1.0 l2=0.2 w3=4.51 l3=0.5 fingers3=2
-xc7 bus vcal7 phi_l preset dec7 amp7 vdd vss cmp_slice wp=0.84 lp=0.54 wn=1.0 l2=0.2 w3=4.74 l3=0.5 fingers3=2
-xc8 bus vcal8 phi_l preset dec8 amp8 vdd vss cmp_slice wp=0.84 lp=0.5 wn=1.0 l2=0.2 w3=5.00 l3=0.5 fingers3=2
-xc9 bus vcal9 phi_l preset dec9 amp9 vdd vss cmp_slice wp=0.84 lp=0.47 wn=1.0 l2=0.2 w3=5.20 l3=0.5 fingers3=2
-xc10 bus vcal10 phi_l preset dec10 amp10 vdd vss cmp_slice wp=0.84 lp=0.44 wn=1.0 l2=0.2 w3=5.51 l3=0.5 fingers3=2
-xc11 bus vcal11 phi_l preset dec11 amp11 vdd vss cmp_slice wp=0.84 lp=0.43 wn=1.0 l2=0.2 w3=5.40 l3=0.5 fingers3=2
-xc12 bus vcal12 phi_l preset dec12 amp12 vdd vss cmp_slice wp=0.84 lp=0.4 wn=1.0 l2=0.2 w3=5.83 l3=0.5 fingers3=2
-xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.84 lp=0.38 wn=1.0 l2=0.2 w3=6.09 l3=0.5 fingers3=2
-xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.84 lp=0.36 wn=1.0 l2=0.2 w3=6.34 l3=0.5 fingers3=2
-xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.91 lp=0.35 wn=1.0 l2=0.2 w3=6.75 l3=0.5 fingers3=2
+* The gain stage is 0.15 um long, since at 0.5 um it had not left the preset's kick
+* behind by the latch clock at ss cold, and its pmos at 0.63 um sits between the
+* flop's switching point at tt and at ss.
+xc1 bus vcal1 phi_l preset dec1 amp1 vdd vss cmp_slice wp=0.84 lp=0.91 wn=1.0 l2=0.2 w3=5.41 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc2 bus vcal2 phi_l preset dec2 amp2 vdd vss cmp_slice wp=0.84 lp=0.85 wn=1.0 l2=0.2 w3=5.50 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc3 bus vcal3 phi_l preset dec3 amp3 vdd vss cmp_slice wp=0.84 lp=0.8 wn=1.0 l2=0.2 w3=5.64 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc4 bus vcal4 phi_l preset dec4 amp4 vdd vss cmp_slice wp=0.84 lp=0.69 wn=1.0 l2=0.2 w3=4.01 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc5 bus vcal5 phi_l preset dec5 amp5 vdd vss cmp_slice wp=0.84 lp=0.63 wn=1.0 l2=0.2 w3=4.27 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc6 bus vcal6 phi_l preset dec6 amp6 vdd vss cmp_slice wp=0.84 lp=0.58 wn=1.0 l2=0.2 w3=4.51 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc7 bus vcal7 phi_l preset dec7 amp7 vdd vss cmp_slice wp=0.84 lp=0.54 wn=1.0 l2=0.2 w3=4.74 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc8 bus vcal8 phi_l preset dec8 amp8 vdd vss cmp_slice wp=0.84 lp=0.5 wn=1.0 l2=0.2 w3=5.00 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc9 bus vcal9 phi_l preset dec9 amp9 vdd vss cmp_slice wp=0.84 lp=0.47 wn=1.0 l2=0.2 w3=5.20 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc10 bus vcal10 phi_l preset dec10 amp10 vdd vss cmp_slice wp=0.84 lp=0.44 wn=1.0 l2=0.2 w3=5.51 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc11 bus vcal11 phi_l preset dec11 amp11 vdd vss cmp_slice wp=0.84 lp=0.43 wn=1.0 l2=0.2 w3=5.40 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc12 bus vcal12 phi_l preset dec12 amp12 vdd vss cmp_slice wp=0.84 lp=0.4 wn=1.0 l2=0.2 w3=5.83 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc13 bus vcal13 phi_l preset dec13 amp13 vdd vss cmp_slice wp=0.84 lp=0.38 wn=1.0 l2=0.2 w3=6.09 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc14 bus vcal14 phi_l preset dec14 amp14 vdd vss cmp_slice wp=0.84 lp=0.36 wn=1.0 l2=0.2 w3=6.34 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
+xc15 bus vcal15 phi_l preset dec15 amp15 vdd vss cmp_slice wp=0.91 lp=0.35 wn=1.0 l2=0.2 w3=6.75 l3=0.5 fingers3=2 wgn=0.42 wgp=0.63 lg=0.15
 
 .ends cmp_array

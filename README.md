@@ -94,11 +94,11 @@ The array is 14356 µm² with 1268 fF of extracted wiring capacitance, has no DR
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed threshold error, limit 90 mV | 53.29, 57.72 mV | 51.24, 49.45 mV | 81.41, 62.20 mV |
-| bus capacitance, switches open | 112.2, 112.1 fF | 104.1, 104.2 fF | 114.6, 114.5 fF |
-| charge-sharing gain from the extracted capacitances | 0.909, 0.909 | 0.923, 0.922 | 0.897, 0.897 |
+| untrimmed threshold error, limit 90 mV | 72.24, 47.11 mV | 79.38, 37.41 mV | 78.17, 63.34 mV |
+| bus capacitance, switches open | 140.9, 140.8 fF | 135.3, 135.2 fF | 142.3, 142.2 fF |
+| charge-sharing gain from the extracted capacitances | 0.889, 0.889 | 0.902, 0.903 | 0.877, 0.877 |
 
-The figures are from `signoff run signoff/cmp_array.toml` in the clean-clone CI run at revision 4e035d5, on the extracted array, with the two mismatch samples in each cell. The CI run at revision 758b473, before the fold and reset switches doubled, gave 35.23 and 53.30 mV at tt, 39.58 and 48.73 mV at ss and 54.41 and 65.64 mV at ff with the same comparators. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
+The figures are from `signoff run signoff/cmp_array.toml` at revision e5c834d, on the extracted array, with the two mismatch samples in each cell. The clean-clone CI run at revision 4e035d5, with the first stages of the first drawing, gave 53.29 and 57.72 mV at tt, 51.24 and 49.45 mV at ss and 81.41 and 62.20 mV at ff, a bus of 104 to 115 fF and a charge-sharing gain of 0.897 to 0.923. The larger M1 and M2 of the present first stages add about 28 fF to the bus, and the gain stays above the 0.87 that the linearity stacks assume at every corner. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
 
 `make crossings-extracted` runs the same bench at every trim code on the extraction, with both mismatch samples, and prints the trim bench's figures from it. It was run at revision 5a33efc, whose drawing differs from the present one only in two devices of each sampling switch, which no DC threshold sees, though the extracted devices then drew their own mismatch.
 
@@ -115,7 +115,8 @@ The system and decision benches simulate this extraction, and its figures are un
 
 Every comparator's trim device M3 takes its gate voltage from a 32:1 mux of native switches on one of two coarse ladders.
 Each ladder is a graded res_high_po string whose taps 0, 16 and 31 are driven by three servo loops.
-A loop holds twelve copies of one comparator's first stage with its input at a reference level and its trim device on the tap, and a follower from the replica's output drives that tap until the replica's output sits at its own switching point.
+A loop holds copies of one comparator's first stage with its input at a reference level and its trim device on the tap, and a follower from the replica's output drives that tap until the replica's output sits at its own switching point.
+The high ladder's loops hold three copies of comparator 8 and the low ladder's five of comparator 2, which keeps the loops' current at about 80 µA a ladder at tt, as with twelve copies of the weaker first stages before.
 The replica's threshold is then the reference level, so the window moves with process, supply and temperature exactly as that comparator does, and the steps between the pins follow the grading.
 The references are a string of 6.25 mV units from vcm to vref, which the bench supplies, and for the low ladder a return string below vcm that carries the same current, so the vcm pin carries under 1 µA.
 
@@ -127,23 +128,25 @@ The references are a string of 6.25 mV units from vcm to vref, which the bench s
 The msb and comparators 1 to 3 have their own ladder because their thresholds near vcm drift away from comparator 8's over the corners, by up to 89 mV at ss.
 The middle pin removes the window's curvature, which rises with the code at ss cold and falls with it at ff.
 Each loop's output carries a MIM capacitor for its dominant pole, 0.4 pF in five loops and 0.14 pF in the high ladder's bottom loop, whose replica sits at tap 0 in weak inversion at ss cold and with 0.4 pF crossed over at only 1.6 MHz there.
-The reference bench, with the loops opened one at a time at the follower's gate, gives the smallest phase margin of the six loops as 60.8, 70.7 and 51.6 degrees at tt, ss and ff (signoff run in CI at revision 383a945, schematic).
+The reference bench, with the loops opened one at a time at the follower's gate, gives the smallest phase margin of the six loops as 69.2, 81.2 and 62.8 degrees at tt, ss and ff, and every Vcal within 0.009 LSB of its final level 80 ns after enable (`signoff sim signoff/gumflash.toml reference` at revision e5c834d, schematic).
+The ladders' grading comes from the trim bench's own steps: `python3 -m gumflash.sizing --grading` takes the trim bench's levels at tt, ss and ff and scales each step's resistor by how far that step of the ladder's comparators, averaged, came out from the mean of its half of the window.
 
-Each comparator's PMOS length sets its threshold at mid code, and its M3 width sets its trim gain so that it follows its ladder's replica.
-M3 keeps M2's device type but departs from M2's size, at 1 µm long against 0.3 µm and 2.0 to 4.1 µm wide against 0.5 µm.
-The window lies near M3's threshold (0.45 to 0.58 V of Vcal), where M3 limits the first stage's current, so the trim acts as a current limit rather than a resistor and a Vcal step moves the threshold almost linearly.
-At 1 µm the device's area is 2 to 4 µm², which held the spread of the step to 1.8 to 4.9% (σ) over ten mismatch samples at ss, against 9 to 13% over 30 samples at tt in the first cut, whose M3 copied M2 at 0.5 by 0.3 µm and ran down to 80 mV of overdrive.
-The msb is four fingers of a fine comparator's devices, so that every device stays in the same model bin.
+Each comparator's PMOS length sets its threshold at mid code, and its M3 width sets its trim gain so that it follows its ladder's replica (First stages).
+M3 keeps M2's device type but departs from M2's size, at 0.5 µm long against 0.2 µm and 4.0 to 6.75 µm wide in two fingers against 1.0 µm.
+The window lies at 0.51 to 0.61 V of Vcal.
+M3's gate does not load the bus, so it can be longer than M2 for matching, with 2.0 to 3.4 µm² of gate against M2's 0.2 µm².
+The first cut's M3, a copy of M2 at 0.5 by 0.3 µm, ran down to 80 mV of overdrive and its step varied by 9 to 13% (σ) over 30 mismatch samples at tt, and the 1 µm long M3 that followed held the step's spread to 1.8 to 4.9% at ss but kept the first stages in weak inversion at ss cold.
+The msb has four fingers of a fine comparator's M1 and M2 and eight of its M3.
 
-Trim figures on nominal devices, from the trim bench in the signoff run in CI at revision 383a945 (schematic), the same bench that `make trim CORNER=tt|ss|ff` runs:
+Trim figures on nominal devices, from `signoff sim signoff/gumflash.toml trim` at revision e5c834d (schematic), the same bench that `make trim CORNER=tt|ss|ff` runs:
 
 | Corner | Largest step, at the gate | Largest fine step, at the input | Smallest reach from mid code |
 |---|---|---|---|
-| tt | 0.463 LSB | 0.509 LSB | 96.75 mV |
-| ss | 0.498 LSB | 0.547 LSB | 92.97 mV |
-| ff | 0.480 LSB | 0.527 LSB | 98.71 mV |
+| tt | 0.443 LSB | 0.486 LSB | 95.85 mV |
+| ss | 0.446 LSB | 0.491 LSB | 93.70 mV |
+| ff | 0.465 LSB | 0.511 LSB | 96.14 mV |
 
-The input-referred step divides by a charge-sharing gain of 0.91, so a step of 0.46 to 0.50 LSB at the gate is 0.51 to 0.55 LSB at the converter input, above the 0.47 LSB that the linearity stacks allow.
+The input-referred step divides by a charge-sharing gain of 0.91, so a step of 0.44 to 0.47 LSB at the gate is 0.49 to 0.51 LSB at the converter input, above the 0.47 LSB that the linearity stacks allow.
 
 At the crossings of the specification's ranges (`make -j4 crossings`, schematic) two rows miss, both on the msb.
 
@@ -196,6 +199,42 @@ Its largest threshold error 80 ns after enable, at the first valid decision, is 
 The system bench takes the wake error from each Vcal's mean over the clock period that ends 100 ns after en rises, against its mean over the last period before en fell, both with the input at zero, and refers the difference to the input through each slice's trim slope.
 A single point in time will not do, because every slice's kickback moves its Vcal within a period, and a point read at another phase of the clock gives that ripple as error.
 In the signoff run in CI at revision 383a945 it gives tt 0.13, 0.14; ss 0.07, 0.08; ff 0.18, 0.17 LSB (schematic, samples 1 and 2), and at the first valid decision, from the period that ends 85 ns after en, tt 0.13, 0.15; ss 0.08, 0.07; ff 0.19, 0.17 LSB.
+
+## First stages
+
+Each comparator's first stage is M1 (lvt pmos), M2 (lvt nmos) and the trim device M3 in series below M2.
+Every fine comparator has M1 0.84 µm wide, M2 1.0 by 0.2 µm and M3 0.5 µm long in two fingers, and its M1 length and M3 width are its own.
+The first drawing's first stages, M1 0.42 µm wide and up to 1 µm long with M2 0.5 by 0.3 µm, ran in weak inversion at ss cold, and with the speed bench below they gave 75 nA and 0.049 GHz at comparator 8 and at most 0.18 GHz in any fine comparator (the same bench on the sizes of revision 1f83f0a).
+
+The sizes come from dc sweeps of lone first stages at tt, ss and ff, not from a rule (`python3 -m gumflash.sizing`).
+For each comparator the search moves M1's length and M3's width until its threshold at mid code lies on its target and its window between codes 0 and 31 spans 206.25 mV at the gate, with tt weighted fully and ss and ff by half for the target and 0.3 for the span, against Vcal levels at which each ladder's replica sits on its three pins.
+Below the kit's shortest lvt pmos of 0.35 µm M1 widens instead, which only comparator 15 needs, and every length lies on a 10 nm grid, since 5 nm of M1 moves a threshold by 3 to 5 mV at these lengths.
+The low ladder's comparators run longer M1s, 0.8 to 0.96 µm, so that their thresholds at code 31 stay clear of the level where M3 no longer degenerates the first stage (doc/failures.rst).
+Distance of the mid-code threshold from its target at the gate and window span, from the search's last evaluation on nominal devices at revision e5c834d (schematic):
+
+| Corner | Distance from target | Span |
+|---|---|---|
+| tt | −2.5 to +1.3 mV | 202.1 to 214.1 mV |
+| ss | −17.1 to +17.1 mV | 205.9 to 212.2 mV |
+| ff | −11.7 to +14.8 mV | 198.5 to 213.8 mV |
+
+The distances at ss and ff grow with a comparator's distance from its ladder's replica, since a comparator with a shorter or longer M1 than the replica's follows process and temperature differently.
+They add to the mismatch in the array's untrimmed error, which is 37 to 79 mV against 90 mV on the extraction (Comparator array layout).
+
+The larger M1 and M2 add gate to the bus, 140.9 fF at tt against 112.2 fF, and the charge-sharing gain fell from 0.909 to 0.889 at tt and from 0.897 to 0.877 at ff, above the 0.87 that the linearity stacks assume.
+From the kit's mismatch coefficients a fine comparator's M1 threshold spreads by 12.5 to 19.8 mV (σ) and M2's by 12.2 mV, against 16.8 to 26.2 mV and 14.1 mV in the first drawing, and the untrimmed spread is measured by `make trim-samples`.
+
+The speed bench (`signoff sim signoff/gumflash.toml speed`) holds each lone first stage at its target level with M1's gate drive lowered by 3σ of its threshold through a source in series with its gate, servos Vcal so that the slice sits at its threshold there, and takes the current through M1 from an operating point and the unity-gain frequency at x from an ac analysis.
+Its figure at ss is the row first_stage_speed of the project's configuration, at least 0.3 GHz.
+Figures from that bench at revision e5c834d (schematic):
+
+| Corner | Fine comparators' current | Fine comparators' unity-gain frequency | msb current | msb unity-gain frequency |
+|---|---|---|---|---|
+| tt | 4.60 to 8.71 µA | 0.81 to 1.93 GHz | 19.8 µA | 19.6 GHz |
+| ss | 0.95 to 1.11 µA | 0.44 to 0.76 GHz | 5.8 µA | 5.1 GHz |
+| ff | 9.25 to 20.2 µA | 1.08 to 2.61 GHz | 37.5 µA | 24.0 GHz |
+
+The slowest at ss is comparator 4, whose M1 is the longest on the high ladder.
 
 ## The decision that calibration trims
 
