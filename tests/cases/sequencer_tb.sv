@@ -11,6 +11,7 @@ module sequencer_tb;
   localparam int VALID_EDGE = FINISH_EDGE + SETTLE_EDGES;
   // enable to valid at 100 MHz, from the specification's 2.0 us
   localparam int VALID_EDGE_LIMIT = 200;
+  localparam int WAKE_EDGE = WAIT_EDGES + 1;
   localparam int WAKE_EDGE_LIMIT = 10;
   // finer than the narrowest code that the table's out-of-reach comparators leave
   localparam real RAMP_STEP_LSB = 0.0625;
@@ -254,6 +255,11 @@ module sequencer_tb;
     #1;
     if (rst_n === 1'b1 && en)
       check(code === ones_code(sampled), $sformatf("code %0d for dec %b", code, sampled));
+    if (stimulus != HOLD) begin
+      check(valid === 1'b1 && cal === 1'b0 && ladder_on === 1'b1,
+            $sformatf("converting: valid %b, cal %b, ladder_on %b", valid, cal, ladder_on));
+      check_trims("converting");
+    end
     if (stimulus == RAMP && !cal) begin
       check(code === expected, $sformatf("ramp gave code %0d, expected %0d", code, expected));
       check(!ramp_started || code >= last_ramp_code, "ramp codes fall");
@@ -316,7 +322,7 @@ module sequencer_tb;
       check_trims($sformatf("%s, edge %0d", what, edges));
     end
     $display("%s: valid at edge %0d after en", what, edges);
-    check(valid === 1'b1 && edges <= WAKE_EDGE_LIMIT, $sformatf("%s: valid at edge %0d", what, edges));
+    check(valid === 1'b1 && edges == WAKE_EDGE && edges <= WAKE_EDGE_LIMIT, $sformatf("%s: valid at edge %0d", what, edges));
   endtask
 
   task automatic calibrate(string what);
