@@ -197,6 +197,77 @@ The system bench takes the wake error from each Vcal's mean over the clock perio
 A single point in time will not do, because every slice's kickback moves its Vcal within a period, and a point read at another phase of the clock gives that ripple as error.
 In the signoff run in CI at revision 383a945 it gives tt 0.13, 0.14; ss 0.07, 0.08; ff 0.18, 0.17 LSB (schematic, samples 1 and 2), and at the first valid decision, from the period that ends 85 ns after en, tt 0.13, 0.15; ss 0.08, 0.07; ff 0.19, 0.17 LSB.
 
+## Sequencer
+
+The sequencer (rtl/sequencer.sv) acts on the falling edge of the clock that clock_gen stops while en is low.
+A calibrated flag, cleared by rst_n alone and set when the last search ends, decides what a rising en does.
+With the flag clear the sequencer calibrates, and with it set it only waits for the ladders to settle and raises valid.
+en low clears the state machine asynchronously but keeps the trims and the flag, so a calibration that en interrupts starts again from its beginning at the next rising en.
+A reset while converting drops valid, and the sequencer calibrates again as rst_n releases if en is high.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the clock stopped by en, falling edge active |
+| rst_n | input | asynchronous, clears the trims and the flag |
+| en | input | low clears the state machine asynchronously, changing while clk is low |
+| dec[15:0] | input | decisions latched by the comparators at the rising edge, the msb at bit 0 |
+| trim[79:0] | output | five bits for each comparator, comparator k at bits 5k to 5k + 4 |
+| fsel[3:0] | output | the fine tap, which is the comparator under trim |
+| cal | output | calibration mode |
+| ladder_on | output | both ladders on |
+| code[4:0] | output | the ones count of dec, registered at the falling edge |
+| valid | output | the flag is set and the wait is done |
+| calibrated | output | the flag |
+
+Calibration takes 8 + 16 × 8 + 4 = 140 cycles counted from the first falling edge after en, so valid rises at the 141st falling edge, 1.40 µs after the first at 100 MHz.
+The first 8 cycles switch both ladders on and let them settle.
+Each comparator then has a slot of 8 cycles, the msb first and comparators 1 to 15 after it.
+A trial code is applied at a falling edge, the comparator latches at the next rising edge, and the sequencer registers the decision at the falling edge after that.
+
+| Falling edge in the slot | Action |
+|---|---|
+| 0 | fsel selects the comparator's fine tap and its trim is set to code 16 |
+| 3 | first decision, after two cycles for the tap to settle |
+| 5 | second decision, a cycle later than the rest, so that Vcal settles at ss cold after its step of 8 codes |
+| 6, 7 and 8 | third, fourth and fifth decisions, where edge 8 is also the next slot's edge 0 |
+
+After the last decision of comparator 15 the flag is set and cal falls, and valid rises 4 cycles later.
+A wake raises valid at the 9th falling edge after en, within the specification's ten clocks.
+The system runs under Results are from revision 4e035d5, before the first two trials of each search got their extra cycle, so they show a calibration of 108 cycles, and the 140-cycle sequencer has not been through a system run yet.
+
+### Logic bench
+
+The logic bench (gumflash/logic.py) runs two Icarus benches and prints the figures failures and reset_unknowns, which the specification's rows logic_bench and logic_reset hold at zero.
+A bench that fails to compile, crashes, runs out of time or prints no single, consistent summary line gives no figures, and the bench exits with an error.
+
+The self-checking bench (tests/cases/sequencer_tb.sv) gates the clock with en as clock_gen does and answers the sequencer from a model of the array, whose comparator thresholds come from tests/cases/sequencer_array.txt.
+Each threshold falls with the trim code by a step that changes linearly across the codes, two comparators lie beyond the trim's reach, and one sits exactly on its code 16.
+The model inverts any decision latched before the fine tap has been held for two cycles, or before Vcal has been held for one after a step of 8 codes or more, so that a search which reads a decision too early ends on another code.
+At every falling edge of a calibration the bench compares each trim, fsel, cal, ladder_on, calibrated and valid with the model's own search.
+At every edge it checks code against the ones count of dec, and while converting it checks that valid, cal, ladder_on and the trims hold.
+
+| Case | What is checked |
+|---|---|
+| power-up | reset with en low, then a calibration to valid at edge 141 |
+| conversion | a ramp over the full scale gives every code in order, then 64 cycles of random decisions |
+| sleep of 15 cycles and of one cycle | outputs frozen while the clock is stopped, no search on the wake, trims held, valid at edge 9 |
+| reset while converting, en held high | outputs idle while clocked in reset, then a calibration as rst_n releases |
+| en low in mid-search, then high | trims held and the flag clear, then a calibration from the start that begins from the partial trims |
+| en low in the last slot | the flag stays clear, and the next en calibrates |
+| en low while settling, after the last search | the flag is set, and the next en only wakes |
+| reset in mid-search with en high | outputs idle, then a calibration |
+
+The reset test (tests/cases/sequencer_reset_tb.sv) starts every input unknown and keeps dec unknown through reset, as the comparators' latches are at power-up.
+It counts the unknown output bits of two sequencers, one with en low and one with en high, at three falling edges in reset and at each of the 142 falling edges of the calibration that follows.
+
+| Figure | Limit | Value |
+|---|---|---|
+| logic.failures | 0 | 0, of 58253 checks |
+| logic.reset_unknowns | 0 | 0, of 26970 output bits looked at |
+
+The figures are from `signoff sim signoff/gumflash.toml logic` at revision 25a2431, which took 4.1 CPU-seconds.
+The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision 25a2431 in 8.8 CPU-seconds).
+
 ## The decision that calibration trims
 
 The search trims the decision that each comparator latches on the clocked path, while INL and DNL come from dc thresholds, so the two must agree.
