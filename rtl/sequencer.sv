@@ -41,7 +41,6 @@ module sequencer (
   logic       resolve;
   logic       finish;
   logic [4:0] mask;
-  logic [4:0] resolved;
 
   always_comb begin
     start_slot  = (state == WAIT && cycle == 8'(WAIT_CYCLES) && cal)
@@ -59,17 +58,47 @@ module sequencer (
       default: mask = 5'b00000;
     endcase
     resolve     = state == SEARCH && mask != 5'd0;
-    // dec 1 means the threshold is below the reference, so the bit under trial drops
-    resolved    = (trim_q[fsel] & ~mask) | (dec[fsel] ? 5'd0 : mask) | (mask >> 1);
   end
 
   // ones count
+  // a carry-save tree, since an adder chain over the fifteen decisions is far
+  // too slow at the slow corner
+  function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+    return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
+  endfunction
+
+  logic [1:0] group [5];
+  for (genvar g = 0; g < 5; g++)
+    assign group[g] = full_add(dec[3*g + 1], dec[3*g + 2], dec[3*g + 3]);
+
+  // weight 1
+  logic [1:0] unit_a, unit_b, unit_c;
+  assign unit_a = full_add(group[0][0], group[1][0], group[2][0]);
+  assign unit_b = full_add(group[3][0], group[4][0], 1'b0);
+  assign unit_c = full_add(unit_a[0], unit_b[0], 1'b0);
+
+  // weight 2
+  logic [1:0] two_a, two_b, two_c, two_d;
+  assign two_a = full_add(group[0][1], group[1][1], group[2][1]);
+  assign two_b = full_add(group[3][1], group[4][1], unit_a[1]);
+  assign two_c = full_add(unit_b[1], unit_c[1], 1'b0);
+  assign two_d = full_add(two_a[0], two_b[0], two_c[0]);
+
+  // weight 4, at most 3 since the count is at most 15
   logic [3:0] ones;
-  always_comb begin
-    ones = 4'd0;
-    for (int i = 1; i < COMPARATORS; i++)
-      ones = ones + 4'(dec[i]);
-  end
+  assign ones = {2'(two_a[1] + two_b[1] + two_c[1] + two_d[1]), two_d[0], unit_c[0]};
+
+  // code passes through a latch that is open while clk is low. Even as a tree
+  // the count takes longer than the half cycle from the comparators' flops to
+  // the falling edge at the slow corner, so it borrows from the low half cycle,
+  // and the latch holds the code while dec changes in the high one
+  logic [4:0] from_count, counted;
+  assign from_count = dec[0] ? 5'd16 + 5'(ones) : 5'd15 - 5'(ones);
+  always_latch
+    if (!clk)
+      counted = from_count;
+
+  assign code = clear_n ? counted : 5'd0;
 
   always_ff @(negedge clk or negedge clear_n)
     if (!clear_n) begin
@@ -80,9 +109,7 @@ module sequencer (
       cal       <= 1'b0;
       ladder_on <= 1'b0;
       valid     <= 1'b0;
-      code      <= 5'd0;
     end else begin
-      code <= dec[0] ? 5'd16 + 5'(ones) : 5'd15 - 5'(ones);
       if (state != RUN)
         cycle <= cycle + 8'd1;
       case (state)
@@ -128,8 +155,11 @@ module sequencer (
       calibrated <= 1'b0;
     end else begin
       for (int k = 0; k < COMPARATORS; k++) begin
+        // each comparator takes its own decision, since a 16:1 mux of dec by fsel
+        // does not fit the half cycle at the slow corner. dec 1 means the
+        // threshold is below the reference, so the bit under trial drops
         if (resolve && fsel == 4'(k))
-          trim_q[k] <= resolved;
+          trim_q[k] <= (trim_q[k] & ~mask) | (dec[k] ? 5'd0 : mask) | (mask >> 1);
         if (start_slot && start_index == 4'(k))
           trim_q[k] <= FIRST_TRIAL;
       end
