@@ -22,6 +22,6 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 
-# an output buffer costs the trims a quarter of their 2 ns after the falling
-# edge, and each output already drives only a kit inverter
+# an output buffer costs the trims about 0.3 ns of their 2 ns after the
+# falling edge, and each output drives only a kit inverter
 export BUFFER_PORTS_ARGS = -inputs

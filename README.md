@@ -204,6 +204,9 @@ A calibrated flag, cleared by rst_n alone and set when the last search ends, dec
 With the flag clear the sequencer calibrates, and with it set it only waits for the ladders to settle and raises valid.
 en low clears the state machine asynchronously but keeps the trims and the flag, so a calibration that en interrupts starts again from its beginning at the next rising en.
 A reset while converting drops valid, and the sequencer calibrates again as rst_n releases if en is high.
+dec comes from the comparators' flops at the rising edge, half a cycle before the falling edge that takes it, so each comparator's trim takes that comparator's own decision rather than a 16:1 mux of dec, and the ones count is a carry-save tree.
+Even so the count takes longer than that half cycle at the slow corner, so code passes through a latch that is open while clk is low and holds it while dec changes in the high half cycle.
+code therefore still changes after the falling edge and is read at the rising edge.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -215,7 +218,7 @@ A reset while converting drops valid, and the sequencer calibrates again as rst_
 | fsel[3:0] | output | the fine tap, which is the comparator under trim |
 | cal | output | calibration mode |
 | ladder_on | output | both ladders on |
-| code[4:0] | output | the ones count of dec, registered at the falling edge |
+| code[4:0] | output | the ones count of dec, through a latch open while clk is low, 0 while en or rst_n is low |
 | valid | output | the flag is set and the wait is done |
 | calibrated | output | the flag |
 
@@ -265,8 +268,41 @@ It counts the unknown output bits of two sequencers, one with en low and one wit
 | logic.failures | 0 | 0, of 58253 checks |
 | logic.reset_unknowns | 0 | 0, of 26970 output bits looked at |
 
-The figures are from `signoff sim signoff/gumflash.toml logic` at revision 25a2431, which took 4.1 CPU-seconds.
-The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision 25a2431 in 8.8 CPU-seconds).
+The figures are from `signoff sim signoff/gumflash.toml logic` at revision 0d923d5, which took 4.9 CPU-seconds.
+The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision 0d923d5 in 10.7 CPU-seconds).
+
+### Stock flow
+
+The flow bench (gumflash/flow.py) takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/constraint.sdc, to a routed and filled layout, in its run folder (build/flow when it is run by hand as `python3 -m gumflash.flow`).
+The flow repairs timing at a slow and a fast corner, the kit's libraries nearest outside the specification's supply range at the temperature that is slower or faster there (ss at −40 C and 1.60 V, ff at −40 C and 1.95 V), with the platform's one set of wire parasitics for both.
+The bench then times the final netlist with its extracted parasitics in OpenSTA, one corner a session, and computes power and leakage at tt, 25 C and 1.80 V.
+It prints the routed DRC violations plus the nets that break the antenna rule, the worst setup and hold slack over both corners, the cell area, the power and the leakage current, and it fails without printing a figure if the flow stops or any report is missing or unread.
+
+The clock is 100 MHz at the clk pin, with the falling edge active, and every cell and net delay is derated by 5% early and late.
+
+| Port | Constraint |
+|---|---|
+| dec | settles 1.0 ns after the rising edge, from the comparators' dfxtp_1 flops with their wire at the slow corner |
+| en, rst_n | change while clk is low |
+| code, valid | settle 1.0 ns before the rising edge, for the top level's kit inverter and the flop that reads them |
+| trim, fsel, cal, ladder_on, calibrated | settle within 2 ns of the falling edge, leaving the rest of the low half cycle to the muxes |
+
+Paths from en and rst_n to code are false paths, because they clear code at once, as they clear the flops, and code is read only while valid is high, which rises 9 falling edges after both are high.
+The output ports have no buffers of their own, since each drives a kit inverter at the top level and a buffer would cost the trims about 0.3 ns of their 2 ns.
+The flow uses no full-adder cells, which are slow at the slow corner.
+
+| Figure | Limit | Value |
+|---|---|---|
+| flow.violations | 0 | 0, routed DRC and antenna |
+| flow.setup_slack_ns | ≥ 0 ns | 0.0000 ns, at the code latch, which borrows 0.47 ns at the slow corner |
+| flow.hold_slack_ns | ≥ 0 ns | 0.1531 ns, at the fast corner |
+| flow.area_um2 | | 6355 µm² of cells, 48% of a 14004 µm² die |
+| flow.power_uw | | 1315.5 µW at tt |
+| flow.leakage_na | | 1.42 nA at tt |
+
+The figures are from `signoff sim signoff/gumflash.toml flow` at revision 0d923d5, which took 300.5 CPU-seconds, and a second run of the same revision by hand gave the same figures.
+A latch that borrows time has zero slack by the definition of borrowing, so the setup figure is that of the latch. The next smallest setup slack at the slow corner is 0.03 ns on fsel[0], whose flop also drives the internal decode, and code leaves the latch with 1.59 ns to spare. The smallest setup slack at the fast corner is 1.35 ns.
+The power is vectorless, with OpenSTA's default activity on the inputs, and about 70% of it goes to the clock tree and the flops, which are clocked at 100 MHz in every state. It is over four times the 0.3 mW that the power budget allows the sequencer, and it is not yet in the system bench's power_mw.
 
 ## The decision that calibration trims
 
@@ -327,6 +363,7 @@ These run outside CI:
 | `python3 -m gumflash.decision --corner tt --array build/extracted/cmp_array.spice` | the same on the drawn array, after `signoff extract signoff/cmp_array.toml cmp_array` |
 | `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
 | `make layout` | draws the comparator array in Magic into build/layout/cmp_array.gds, with its schematic for LVS |
+| `python3 -m gumflash.flow` | takes the sequencer through the stock OpenROAD flow into build/flow and prints the flow bench's figures |
 | `$PYTHON_EXE doc/layout_plot.py build/layout/cmp_array.gds doc/cmp_array_layout.png` | draws the layout's picture with KLayout's Python |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
@@ -354,7 +391,8 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNO
 | spice | cmp_array, its sampling and fold switches (frontend.spice) and the top level gumflash |
 | layout | the comparator array in Magic Tcl, one script a block |
 | rtl | the sequencer and its cosimulation wrapper |
-| gumflash | the benches' Python: measurement code, the system, trim, reference, drift and decision benches |
+| flow | the stock OpenROAD flow's configuration and constraints for the sequencer, and its OpenSTA report script |
+| gumflash | the benches' Python: measurement code, the system, trim, reference, drift, decision, logic and flow benches |
 | benches/blocks | block check decks (on-resistance, ladder taps, clock phases) |
 | signoff | the configuration, the locked limits and the list of open items |
 | doc | design review, design failures, the layout picture and the scripts that draw the pictures |
