@@ -77,7 +77,7 @@ def figures(route_log, drc_report, finish_log, slow, fast, typical):
 
 
 def tool_environment(folder):
-    # yosys and KLayout keep state under HOME, which the flow must leave alone
+    # yosys keeps its history under HOME, and the flow writes only in its run folder
     home = folder / "home"
     home.mkdir(exist_ok=True)
     return dict(os.environ, HOME=str(home))
