@@ -33,14 +33,15 @@ def test_reset_summary_rejects_bad_logs():
 
 
 def test_reset_counts_a_code_left_out_of_reset(tmp_path):
-    # the code latch is open while the clock is low, so without the clear its
-    # 5 bits follow the unknown dec at the 3 looks in reset with either level of en
+    # without the clear the code latch takes the unknown dec while the clock is
+    # low, and holds it while the clock is high, so its 5 bits are unknown at the
+    # 6 looks in reset with either level of en
     rtl = tmp_path / "sequencer.sv"
     source, count = re.subn(r"assign code = clear_n \? counted : 5'd0;", "assign code = counted;",
                             logic.RTL.read_text())
     assert count == 1
     rtl.write_text(source)
-    assert logic.reset_summary(logic.simulate("sequencer_reset_tb", tmp_path, rtl=rtl)) == 5 * 2 * 3
+    assert logic.reset_summary(logic.simulate("sequencer_reset_tb", tmp_path, rtl=rtl)) == 5 * 2 * 6
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):

@@ -57,6 +57,8 @@ module sequencer_reset_tb;
     repeat (3) begin
       @(negedge clk_free);
       #2 count();
+      @(posedge clk_free);
+      #2 count();
     end
     $display("in reset: %0d unknown", total);
 
@@ -68,6 +70,8 @@ module sequencer_reset_tb;
     join_none
     repeat (CALIBRATION_EDGES) begin
       @(negedge clk_free);
+      #1 count();
+      @(posedge clk_free);
       #1 count();
     end
     $display("valid %b after %0d edges", running[91], CALIBRATION_EDGES);

@@ -261,12 +261,12 @@ At every edge it checks code against the ones count of dec, and while converting
 | reset in mid-search with en high | outputs idle, then a calibration |
 
 The reset test (tests/cases/sequencer_reset_tb.sv) starts every input unknown and keeps dec unknown through reset, as the comparators' latches are at power-up.
-It counts the unknown output bits of two sequencers, one with en low and one with en high, at three falling edges in reset and at each of the 142 falling edges of the calibration that follows.
+It counts the unknown output bits of two sequencers, one with en low and one with en high, after every edge of the clock for three cycles in reset and for the 142 cycles of the calibration that follows.
 
 | Figure | Limit | Value |
 |---|---|---|
 | logic.failures | 0 | 0, of 58253 checks |
-| logic.reset_unknowns | 0 | 0, of 26970 output bits looked at |
+| logic.reset_unknowns | 0 | 0, of 53940 output bits looked at |
 
 The figures are from `signoff sim signoff/gumflash.toml logic` at revision 0d923d5, which took 4.9 CPU-seconds.
 The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision 0d923d5 in 10.7 CPU-seconds).
