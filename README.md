@@ -268,8 +268,8 @@ It counts the unknown output bits of two sequencers, one with en low and one wit
 | logic.failures | 0 | 0, of 58253 checks |
 | logic.reset_unknowns | 0 | 0, of 53940 output bits looked at |
 
-The figures are from `signoff sim signoff/gumflash.toml logic` at revision 0d923d5, which took 4.9 CPU-seconds.
-The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision 0d923d5 in 10.7 CPU-seconds).
+The figures are from `signoff sim signoff/gumflash.toml logic` at revision e89413e, which took 5.6 CPU-seconds.
+The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision e89413e in 14.2 CPU-seconds).
 
 ### Stock flow
 
@@ -341,7 +341,7 @@ ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so
 In the clean-clone CI run at revision eab87ec, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
-The sequencer's benches add little: the logic bench took 4.9 CPU-seconds and the flow bench 5.0 CPU-minutes in `signoff sim` at revision 0d923d5.
+The sequencer's benches add little: in `signoff sim` the logic bench took 5.6 CPU-seconds at revision e89413e and the flow bench 5.0 CPU-minutes at revision 0d923d5.
 
 ## Use
 
