@@ -14,8 +14,10 @@ module sequencer (
 
   localparam int COMPARATORS = 16;
   localparam int WAIT_CYCLES = 8;
-  // e0 applies the first trial, e1 settles the fine tap, e2 to e6 resolve
-  localparam int SLOT_CYCLES = 6;
+  // a slot's first edge applies code 16 with the fine tap. The first two trials
+  // step Vcal by 16 and 8 codes, so each waits one more cycle for the trim mux
+  // to settle at ss cold before its decision is taken
+  localparam int SLOT_CYCLES = 8;
   // last decision to valid
   localparam int SETTLE_CYCLES = 4;
   localparam int CALIBRATION_CYCLES = WAIT_CYCLES + COMPARATORS * SLOT_CYCLES + SETTLE_CYCLES;
@@ -29,7 +31,7 @@ module sequencer (
 
   state_t           state;
   // number of the last falling edge since en, counted from 1
-  logic [6:0]       cycle;
+  logic [7:0]       cycle;
   logic [2:0]       step;
   logic [15:0][4:0] trim_q;
 
@@ -39,41 +41,77 @@ module sequencer (
   logic       resolve;
   logic       finish;
   logic [4:0] mask;
-  logic [4:0] resolved;
 
   always_comb begin
-    start_slot  = (state == WAIT && cycle == 7'(WAIT_CYCLES) && cal)
+    start_slot  = (state == WAIT && cycle == 8'(WAIT_CYCLES) && cal)
                || (state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel != 4'(COMPARATORS - 1));
     start_index = state == WAIT ? 4'd0 : fsel + 4'd1;
-    resolve     = state == SEARCH && step >= 3'd1;
     finish      = state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel == 4'(COMPARATORS - 1);
-    mask        = FIRST_TRIAL >> (step - 3'd1);
-    // dec 1 means the threshold is below the reference, so the bit under trial drops
-    resolved    = (trim_q[fsel] & ~mask) | (dec[fsel] ? 5'd0 : mask) | (mask >> 1);
+
+    // bit resolved at each step
+    case (step)
+      3'd2:    mask = 5'b10000;
+      3'd4:    mask = 5'b01000;
+      3'd5:    mask = 5'b00100;
+      3'd6:    mask = 5'b00010;
+      3'd7:    mask = 5'b00001;
+      default: mask = 5'b00000;
+    endcase
+    resolve     = state == SEARCH && mask != 5'd0;
   end
 
   // ones count
+  // a carry-save tree, since an adder chain over the fifteen decisions is far
+  // too slow at the slow corner
+  function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+    return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
+  endfunction
+
+  logic [1:0] group [5];
+  for (genvar g = 0; g < 5; g++)
+    assign group[g] = full_add(dec[3*g + 1], dec[3*g + 2], dec[3*g + 3]);
+
+  // weight 1
+  logic [1:0] unit_a, unit_b, unit_c;
+  assign unit_a = full_add(group[0][0], group[1][0], group[2][0]);
+  assign unit_b = full_add(group[3][0], group[4][0], 1'b0);
+  assign unit_c = full_add(unit_a[0], unit_b[0], 1'b0);
+
+  // weight 2
+  logic [1:0] two_a, two_b, two_c, two_d;
+  assign two_a = full_add(group[0][1], group[1][1], group[2][1]);
+  assign two_b = full_add(group[3][1], group[4][1], unit_a[1]);
+  assign two_c = full_add(unit_b[1], unit_c[1], 1'b0);
+  assign two_d = full_add(two_a[0], two_b[0], two_c[0]);
+
+  // weight 4, at most 3 since the count is at most 15
   logic [3:0] ones;
-  always_comb begin
-    ones = 4'd0;
-    for (int i = 1; i < COMPARATORS; i++)
-      ones = ones + 4'(dec[i]);
-  end
+  assign ones = {2'(two_a[1] + two_b[1] + two_c[1] + two_d[1]), two_d[0], unit_c[0]};
+
+  // code passes through a latch that is open while clk is low. Even as a tree
+  // the count takes longer than the half cycle from the comparators' flops to
+  // the falling edge at the slow corner, so it borrows from the low half cycle,
+  // and the latch holds the code while dec changes in the high one
+  logic [4:0] from_count, counted;
+  assign from_count = dec[0] ? 5'd16 + 5'(ones) : 5'd15 - 5'(ones);
+  always_latch
+    if (!clk)
+      counted = from_count;
+
+  assign code = clear_n ? counted : 5'd0;
 
   always_ff @(negedge clk or negedge clear_n)
     if (!clear_n) begin
       state     <= IDLE;
-      cycle     <= 7'd0;
+      cycle     <= 8'd0;
       step      <= 3'd0;
       fsel      <= 4'd0;
       cal       <= 1'b0;
       ladder_on <= 1'b0;
       valid     <= 1'b0;
-      code      <= 5'd0;
     end else begin
-      code <= dec[0] ? 5'd16 + 5'(ones) : 5'd15 - 5'(ones);
       if (state != RUN)
-        cycle <= cycle + 7'd1;
+        cycle <= cycle + 8'd1;
       case (state)
         IDLE: begin
           ladder_on <= 1'b1;
@@ -81,7 +119,7 @@ module sequencer (
           state     <= WAIT;
         end
         WAIT:
-          if (cycle == 7'(WAIT_CYCLES)) begin
+          if (cycle == 8'(WAIT_CYCLES)) begin
             if (cal) begin
               fsel  <= 4'd0;
               step  <= 3'd0;
@@ -102,7 +140,7 @@ module sequencer (
             state <= SETTLE;
           end
         SETTLE:
-          if (cycle == 7'(CALIBRATION_CYCLES)) begin
+          if (cycle == 8'(CALIBRATION_CYCLES)) begin
             valid <= calibrated;
             state <= RUN;
           end
@@ -117,8 +155,11 @@ module sequencer (
       calibrated <= 1'b0;
     end else begin
       for (int k = 0; k < COMPARATORS; k++) begin
+        // each comparator takes its own decision, since a 16:1 mux of dec by fsel
+        // does not fit the half cycle at the slow corner. dec 1 means the
+        // threshold is below the reference, so the bit under trial drops
         if (resolve && fsel == 4'(k))
-          trim_q[k] <= resolved;
+          trim_q[k] <= (trim_q[k] & ~mask) | (dec[k] ? 5'd0 : mask) | (mask >> 1);
         if (start_slot && start_index == 4'(k))
           trim_q[k] <= FIRST_TRIAL;
       end

@@ -236,6 +236,114 @@ Figures from that bench at revision e5c834d (schematic):
 
 The slowest at ss is comparator 4, whose M1 is the longest on the high ladder.
 
+## Sequencer
+
+The sequencer (rtl/sequencer.sv) acts on the falling edge of the clock that clock_gen stops while en is low.
+A calibrated flag, cleared by rst_n alone and set when the last search ends, decides what a rising en does.
+With the flag clear the sequencer calibrates, and with it set it only waits for the ladders to settle and raises valid.
+en low clears the state machine asynchronously but keeps the trims and the flag, so a calibration that en interrupts starts again from its beginning at the next rising en.
+A reset while converting drops valid, and the sequencer calibrates again as rst_n releases if en is high.
+dec comes from the comparators' flops at the rising edge, half a cycle before the falling edge that takes it, so each comparator's trim takes that comparator's own decision rather than a 16:1 mux of dec, and the ones count is a carry-save tree.
+Even so the count takes longer than that half cycle at the slow corner, so code passes through a latch that is open while clk is low and holds it while dec changes in the high half cycle.
+code therefore still changes after the falling edge and is read at the rising edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the clock stopped by en, falling edge active |
+| rst_n | input | asynchronous, clears the trims and the flag |
+| en | input | low clears the state machine asynchronously, changing while clk is low |
+| dec[15:0] | input | decisions latched by the comparators at the rising edge, the msb at bit 0 |
+| trim[79:0] | output | five bits for each comparator, comparator k at bits 5k to 5k + 4 |
+| fsel[3:0] | output | the fine tap, which is the comparator under trim |
+| cal | output | calibration mode |
+| ladder_on | output | both ladders on |
+| code[4:0] | output | the ones count of dec, through a latch open while clk is low, 0 while en or rst_n is low |
+| valid | output | the flag is set and the wait is done |
+| calibrated | output | the flag |
+
+Calibration takes 8 + 16 × 8 + 4 = 140 cycles counted from the first falling edge after en, so valid rises at the 141st falling edge, 1.40 µs after the first at 100 MHz.
+The first 8 cycles switch both ladders on and let them settle.
+Each comparator then has a slot of 8 cycles, the msb first and comparators 1 to 15 after it.
+A trial code is applied at a falling edge, the comparator latches at the next rising edge, and the sequencer registers the decision at the falling edge after that.
+
+| Falling edge in the slot | Action |
+|---|---|
+| 0 | fsel selects the comparator's fine tap and its trim is set to code 16 |
+| 3 | first decision, after two cycles for the tap to settle |
+| 5 | second decision, a cycle later than the rest, so that Vcal settles at ss cold after its step of 8 codes |
+| 6, 7 and 8 | third, fourth and fifth decisions, where edge 8 is also the next slot's edge 0 |
+
+After the last decision of comparator 15 the flag is set and cal falls, and valid rises 4 cycles later.
+A wake raises valid at the 9th falling edge after en, within the specification's ten clocks.
+The system runs under Results are from revision 4e035d5, before the first two trials of each search got their extra cycle, so they show a calibration of 108 cycles.
+The system bench at tt on both samples at revision 4225134 (`signoff sim signoff/gumflash.toml system --corner tt`, extracted array) gave valid_us = 1.4087 and calibration_cycles = 140.07 on each, and then stopped without figures, because its sine record starts at sample 116, which now falls inside the calibration, where the input sampling switches do not switch.
+
+### Logic bench
+
+The logic bench (gumflash/logic.py) runs two Icarus benches and prints the figures failures and reset_unknowns, which the specification's rows logic_bench and logic_reset hold at zero.
+A bench that fails to compile, crashes, runs out of time or prints no single, consistent summary line gives no figures, and the bench exits with an error.
+
+The self-checking bench (tests/cases/sequencer_tb.sv) gates the clock with en as clock_gen does and answers the sequencer from a model of the array, whose comparator thresholds come from tests/cases/sequencer_array.txt.
+Each threshold falls with the trim code by a step that changes linearly across the codes, two comparators lie beyond the trim's reach, and one sits exactly on its code 16.
+The model inverts any decision latched before the fine tap has been held for two cycles, or before Vcal has been held for one after a step of 8 codes or more, so that a search which reads a decision too early ends on another code.
+At every falling edge of a calibration the bench compares each trim, fsel, cal, ladder_on, calibrated and valid with the model's own search.
+At every edge it checks code against the ones count of dec, and while converting it checks that valid, cal, ladder_on and the trims hold.
+
+| Case | What is checked |
+|---|---|
+| power-up | reset with en low, then a calibration to valid at edge 141 |
+| conversion | a ramp over the full scale gives every code in order, then 64 cycles of random decisions |
+| sleep of 15 cycles and of one cycle | outputs frozen while the clock is stopped, no search on the wake, trims held, valid at edge 9 |
+| reset while converting, en held high | outputs idle while clocked in reset, then a calibration as rst_n releases |
+| en low in mid-search, then high | trims held and the flag clear, then a calibration from the start that begins from the partial trims |
+| en low in the last slot | the flag stays clear, and the next en calibrates |
+| en low while settling, after the last search | the flag is set, and the next en only wakes |
+| reset in mid-search with en high | outputs idle, then a calibration |
+
+The reset test (tests/cases/sequencer_reset_tb.sv) starts every input unknown and keeps dec unknown through reset, as the comparators' latches are at power-up.
+It counts the unknown output bits of two sequencers, one with en low and one with en high, after every edge of the clock for three cycles in reset and for the 142 cycles of the calibration that follows.
+
+| Figure | Limit | Value |
+|---|---|---|
+| logic.failures | 0 | 0, of 58253 checks |
+| logic.reset_unknowns | 0 | 0, of 53940 output bits looked at |
+
+The figures are from `signoff sim signoff/gumflash.toml logic` at revision e89413e, which took 5.6 CPU-seconds.
+The planted fault tests/faults/sar_mask_off_by_one.patch takes the second decision of each search without its extra cycle, and the bench counts 37055 failures under it (the fault alone, run with `signoff run --only faults` at revision e89413e in 14.2 CPU-seconds).
+
+### Stock flow
+
+The flow bench (gumflash/flow.py) takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/constraint.sdc, to a routed and filled layout, in its run folder (build/flow when it is run by hand as `python3 -m gumflash.flow`).
+The flow repairs timing at a slow and a fast corner, the kit's libraries nearest outside the specification's supply range at the temperature that is slower or faster there (ss at −40 C and 1.60 V, ff at −40 C and 1.95 V), with the platform's one set of wire parasitics for both.
+The bench then times the final netlist with its extracted parasitics in OpenSTA, one corner a session, and computes power and leakage at tt, 25 C and 1.80 V.
+It prints the routed DRC violations plus the nets that break the antenna rule, the worst setup and hold slack over both corners, the cell area, the power and the leakage current, and it fails without printing a figure if the flow stops or any report is missing or unread.
+
+The clock is 100 MHz at the clk pin, with the falling edge active, and every cell and net delay is derated by 5% early and late.
+
+| Port | Constraint |
+|---|---|
+| dec | settles 1.0 ns after the rising edge, from the comparators' dfxtp_1 flops with their wire at the slow corner |
+| en, rst_n | change while clk is low |
+| code, valid | settle 1.0 ns before the rising edge, for the top level's kit inverter and the flop that reads them |
+| trim, fsel, cal, ladder_on, calibrated | settle within 2 ns of the falling edge, leaving the rest of the low half cycle to the muxes |
+
+Paths from en and rst_n to code are false paths, because they clear code at once, as they clear the flops, and code is read only while valid is high, which rises 9 falling edges after both are high.
+The output ports have no buffers of their own, since each drives a kit inverter at the top level and a buffer would cost the trims about 0.3 ns of their 2 ns.
+The flow uses no full-adder cells, which are slow at the slow corner.
+
+| Figure | Limit | Value |
+|---|---|---|
+| flow.violations | 0 | 0, routed DRC and antenna |
+| flow.setup_slack_ns | ≥ 0 ns | 0.0000 ns, at the code latch, which borrows 0.47 ns at the slow corner |
+| flow.hold_slack_ns | ≥ 0 ns | 0.1531 ns, at the fast corner |
+| flow.area_um2 | | 6355 µm² of cells, 48% of a 14004 µm² die |
+| flow.power_uw | | 1315.5 µW at tt |
+| flow.leakage_na | | 1.42 nA at tt |
+
+The figures are from `signoff sim signoff/gumflash.toml flow` at revision 0d923d5, which took 300.5 CPU-seconds, and a second run of the same revision by hand gave the same figures.
+A latch that borrows time has zero slack by the definition of borrowing, so the setup figure is that of the latch. The next smallest setup slack at the slow corner is 0.03 ns on fsel[0], whose flop also drives the internal decode, and code leaves the latch with 1.59 ns to spare. The smallest setup slack at the fast corner is 1.35 ns.
+The power is vectorless, with OpenSTA's default activity on the inputs, and about 70% of it goes to the clock tree and the flops, which are clocked at 100 MHz in every state. It is over four times the 0.3 mW that the power budget allows the sequencer, and it is not yet in the system bench's power_mw.
+
 ## The decision that calibration trims
 
 The search trims the decision that each comparator latches on the clocked path, while INL and DNL come from dc thresholds, so the two must agree.
@@ -273,6 +381,7 @@ ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so
 In the clean-clone CI run at revision eab87ec, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
+The sequencer's benches add little: in `signoff sim` the logic bench took 5.6 CPU-seconds at revision e89413e and the flow bench 5.0 CPU-minutes at revision 0d923d5.
 
 ## Use
 
@@ -295,6 +404,7 @@ These run outside CI:
 | `python3 -m gumflash.decision --corner tt --array build/extracted/cmp_array.spice` | the same on the drawn array, after `signoff extract signoff/cmp_array.toml cmp_array` |
 | `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
 | `make layout` | draws the comparator array in Magic into build/layout/cmp_array.gds, with its schematic for LVS |
+| `python3 -m gumflash.flow` | takes the sequencer through the stock OpenROAD flow into build/flow and prints the flow bench's figures |
 | `$PYTHON_EXE doc/layout_plot.py build/layout/cmp_array.gds doc/cmp_array_layout.png` | draws the layout's picture with KLayout's Python |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
@@ -322,7 +432,8 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNO
 | spice | cmp_array, its sampling and fold switches (frontend.spice) and the top level gumflash |
 | layout | the comparator array in Magic Tcl, one script a block |
 | rtl | the sequencer and its cosimulation wrapper |
-| gumflash | the benches' Python: measurement code, the system, trim, reference, drift and decision benches |
+| flow | the stock OpenROAD flow's configuration and constraints for the sequencer, and its OpenSTA report script |
+| gumflash | the benches' Python: measurement code, the system, trim, reference, drift, decision, logic and flow benches |
 | benches/blocks | block check decks (on-resistance, ladder taps, clock phases) |
 | signoff | the configuration, the locked limits and the list of open items |
 | doc | design review, design failures, the layout picture and the scripts that draw the pictures |
