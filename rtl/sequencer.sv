@@ -14,8 +14,10 @@ module sequencer (
 
   localparam int COMPARATORS = 16;
   localparam int WAIT_CYCLES = 8;
-  // e0 applies the first trial, e1 settles the fine tap, e2 to e6 resolve
-  localparam int SLOT_CYCLES = 6;
+  // a slot's first edge applies code 16 with the fine tap. The first two trials
+  // step Vcal by 16 and 8 codes, so each waits one more cycle for the trim mux
+  // to settle at ss cold before its decision is taken
+  localparam int SLOT_CYCLES = 8;
   // last decision to valid
   localparam int SETTLE_CYCLES = 4;
   localparam int CALIBRATION_CYCLES = WAIT_CYCLES + COMPARATORS * SLOT_CYCLES + SETTLE_CYCLES;
@@ -29,7 +31,7 @@ module sequencer (
 
   state_t           state;
   // number of the last falling edge since en, counted from 1
-  logic [6:0]       cycle;
+  logic [7:0]       cycle;
   logic [2:0]       step;
   logic [15:0][4:0] trim_q;
 
@@ -42,12 +44,21 @@ module sequencer (
   logic [4:0] resolved;
 
   always_comb begin
-    start_slot  = (state == WAIT && cycle == 7'(WAIT_CYCLES) && cal)
+    start_slot  = (state == WAIT && cycle == 8'(WAIT_CYCLES) && cal)
                || (state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel != 4'(COMPARATORS - 1));
     start_index = state == WAIT ? 4'd0 : fsel + 4'd1;
-    resolve     = state == SEARCH && step >= 3'd1;
     finish      = state == SEARCH && step == 3'(SLOT_CYCLES - 1) && fsel == 4'(COMPARATORS - 1);
-    mask        = FIRST_TRIAL >> (step - 3'd1);
+
+    // bit resolved at each step
+    case (step)
+      3'd2:    mask = 5'b10000;
+      3'd4:    mask = 5'b01000;
+      3'd5:    mask = 5'b00100;
+      3'd6:    mask = 5'b00010;
+      3'd7:    mask = 5'b00001;
+      default: mask = 5'b00000;
+    endcase
+    resolve     = state == SEARCH && mask != 5'd0;
     // dec 1 means the threshold is below the reference, so the bit under trial drops
     resolved    = (trim_q[fsel] & ~mask) | (dec[fsel] ? 5'd0 : mask) | (mask >> 1);
   end
@@ -63,7 +74,7 @@ module sequencer (
   always_ff @(negedge clk or negedge clear_n)
     if (!clear_n) begin
       state     <= IDLE;
-      cycle     <= 7'd0;
+      cycle     <= 8'd0;
       step      <= 3'd0;
       fsel      <= 4'd0;
       cal       <= 1'b0;
@@ -73,7 +84,7 @@ module sequencer (
     end else begin
       code <= dec[0] ? 5'd16 + 5'(ones) : 5'd15 - 5'(ones);
       if (state != RUN)
-        cycle <= cycle + 7'd1;
+        cycle <= cycle + 8'd1;
       case (state)
         IDLE: begin
           ladder_on <= 1'b1;
@@ -81,7 +92,7 @@ module sequencer (
           state     <= WAIT;
         end
         WAIT:
-          if (cycle == 7'(WAIT_CYCLES)) begin
+          if (cycle == 8'(WAIT_CYCLES)) begin
             if (cal) begin
               fsel  <= 4'd0;
               step  <= 3'd0;
@@ -102,7 +113,7 @@ module sequencer (
             state <= SETTLE;
           end
         SETTLE:
-          if (cycle == 7'(CALIBRATION_CYCLES)) begin
+          if (cycle == 8'(CALIBRATION_CYCLES)) begin
             valid <= calibrated;
             state <= RUN;
           end
