@@ -10,14 +10,16 @@ from . import measure, spice
 PERIOD = 10e-9
 RESET_RISE = 5e-9
 ENABLE_RISE = 22e-9
-SINE_FIRST = 116
+# the sequencer's, from the first falling clock edge after en to valid
+CALIBRATION_CYCLES = 140
+SINE_FIRST = math.ceil(ENABLE_RISE / PERIOD) + CALIBRATION_CYCLES + 5
 SINE_SAMPLES = 32
 SINE_CYCLES = 15
 SINE_AMPLITUDE = 0.485
 SINE_PHASE = 0.3
-POWERDOWN = 1492e-9
-WAKE = 1642e-9
-RAMP_FIRST = 175
+POWERDOWN = (SINE_FIRST + SINE_SAMPLES) * PERIOD + 12e-9
+WAKE = POWERDOWN + 150e-9
+RAMP_FIRST = SINE_FIRST + 59
 RAMP_SAMPLES = 32
 RAMP_SPAN = 0.5
 SAMPLING_DELAY = 0.6e-9  # phi_si falls this long after the clock's falling edge
