@@ -115,7 +115,7 @@ def deck(run):
         for bit in range(5):
             lines.append(f"meas tran trim{k}_{bit} find v(xdut.trim{k}_{bit}) at={on_to:.4e}")
     lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in probes))
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -155,6 +155,7 @@ def threshold_deck(run, code_sets):
         for k in range(16):
             lines.append(f"meas dc level{k} when v(xdut.xarray.amp{k})={vdd / 2}")
             lines.append(f'echo "level {index} {k} $&level{k}"')
+        lines.append("rusage all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
