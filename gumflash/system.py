@@ -143,6 +143,7 @@ def threshold_deck(run, code_sets):
     lines += [f"vhold_trim{k}_{bit} xdut.trim{k}_{bit} 0 0" for k in range(16) for bit in range(5)]
     # the msb's capacitor node follows the bus, so that one sweep, with one operating point, serves all sixteen
     lines += [f"vforce_bus xdut.xarray.bus 0 {vcm}", "eforce_msb xdut.xarray.a1 0 xdut.xarray.bus 0 1"]
+    lines.append(".save " + " ".join(f"v(xdut.xarray.amp{k}) v(xdut.vcal{k})" for k in range(16)))
     lines.append(".control")
     for index, codes in enumerate(code_sets):
         for k, code in enumerate(codes):
