@@ -229,9 +229,24 @@ The clocked offset stays open with inl, dnl and missing_codes.
 
 ## Simulation cost
 
-One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
+One system run is a 2.40 µs transient of the whole converter (a 140-cycle calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
 ngspice lowers the truncation tolerance to 1 in any deck with XSPICE devices, so the deck sets xtrtol to 7, which less than halved the time points.
-In the clean-clone CI run at revision eab87ec, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
+
+The runs below are the system bench at tt on the extracted array, sample 1, started by hand with the header and netlist that `signoff sim` wrote for that sample, one or two at a time on a machine that other simulations shared. Revision 1f83f0a is the bench with the 108-cycle calibration, run with its own cosimulation library and the same rusage lines. CPU times are in minutes.
+
+| Run | Transient | DC sweeps | Whole run | Transient time points (rejected) | Transient iterations |
+|---|---|---|---|---|---|
+| 108 cycles at revision 1f83f0a | 28.2 | 5.9 | 34.1 | 20,003 (3,383) | 116,577 |
+| 140 cycles at revision cff5d77 | 24.3 | 4.9 | 29.2 | 23,346 (4,061) | 135,735 |
+| 140 cycles at revision 05b33c1 | 30.3 | 6.2 | 36.5 | 23,346 (4,061) | 135,735 |
+| 140 cycles at revision 05b33c1 with .option bypass=1 in the transient | 19.9 | 5.2 | 25.0 | 23,315 (4,053) | 135,315 |
+
+Revisions cff5d77 and 05b33c1 ran the same transient deck to the same time points and printed the same figures, but the second ran while the machine was full, so CPU time per iteration varied by a quarter with the load, and the counts compare better than the minutes. The 140-cycle transient takes 17% more time points and 16% more iterations than the 108-cycle one, and loading devices takes 74% of it.
+Device bypass cut the transient's load time by a quarter at nearly the same time points, but it moved power_mw, pd_current_ua, vcm_shift_mv, fold_gain, wake_error_lsb, wake_first_valid_lsb and four of the wake currents and gate voltages in their last digits, and through fold_gain the residuals, offsets, gain errors and clocked offsets, so the deck does not use it. In the DC sweeps alone it moved one slice's Vcal in its sixth digit.
+Saving only the amp and Vcal nodes in the threshold deck left every figure and every Newton iteration as they were and cut the deck's peak memory from 2.36 to 1.71 GB.
+A two-pass DC sweep, every eighth grid point first and then only the grid points about each crossing, was tried on four code sets and dropped. The coarse pass took about 20 Newton iterations a point against 5 on the 0.5 mV grid, so it alone cost 40% of a whole sweep, and in the fine pass the steps from one crossing's points to the next did not converge from the point before, so ngspice found a new operating point at each by gmin stepping, until one failed gmin and source stepping and fell back to a transient operating point.
+The thresholds reach the bench through echo, which prints six significant digits, so a threshold above 1 V is read to 10 µV, and reading a crossing any other way can change the last printed digits of the thresholds and residuals.
+In the clean-clone CI run at revision eab87ec, with the 108-cycle calibration, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
 
