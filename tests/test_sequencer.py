@@ -11,7 +11,8 @@ def test_sequencer(tmp_path):
         ["iverilog", "-g2012", "-o", str(image),
          str(ROOT / "tests/cases/sequencer_tb.sv"), str(ROOT / "rtl/sequencer.sv")],
         check=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(image), f"+table={ROOT / 'tests/cases/sequencer_array.txt'}"],
+                         capture_output=True, text=True, timeout=120)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     summary = re.search(r"checks (\d+), failures (\d+)", run.stdout)
