@@ -10,14 +10,16 @@ from . import measure, spice
 PERIOD = 10e-9
 RESET_RISE = 5e-9
 ENABLE_RISE = 22e-9
-SINE_FIRST = 116
+# the sequencer's, from the first falling clock edge after en to valid
+CALIBRATION_CYCLES = 140
+SINE_FIRST = math.ceil(ENABLE_RISE / PERIOD) + CALIBRATION_CYCLES + 5
 SINE_SAMPLES = 32
 SINE_CYCLES = 15
 SINE_AMPLITUDE = 0.485
 SINE_PHASE = 0.3
-POWERDOWN = 1492e-9
-WAKE = 1642e-9
-RAMP_FIRST = 175
+POWERDOWN = (SINE_FIRST + SINE_SAMPLES) * PERIOD + 12e-9
+WAKE = POWERDOWN + 150e-9
+RAMP_FIRST = SINE_FIRST + 59
 RAMP_SAMPLES = 32
 RAMP_SPAN = 0.5
 SAMPLING_DELAY = 0.6e-9  # phi_si falls this long after the clock's falling edge
@@ -113,7 +115,7 @@ def deck(run):
         for bit in range(5):
             lines.append(f"meas tran trim{k}_{bit} find v(xdut.trim{k}_{bit}) at={on_to:.4e}")
     lines.append("wrdata signals.txt " + " ".join(f"v({name})" for name in probes))
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -141,6 +143,7 @@ def threshold_deck(run, code_sets):
     lines += [f"vhold_trim{k}_{bit} xdut.trim{k}_{bit} 0 0" for k in range(16) for bit in range(5)]
     # the msb's capacitor node follows the bus, so that one sweep, with one operating point, serves all sixteen
     lines += [f"vforce_bus xdut.xarray.bus 0 {vcm}", "eforce_msb xdut.xarray.a1 0 xdut.xarray.bus 0 1"]
+    lines.append(".save " + " ".join(f"v(xdut.xarray.amp{k}) v(xdut.vcal{k})" for k in range(16)))
     lines.append(".control")
     for index, codes in enumerate(code_sets):
         for k, code in enumerate(codes):
@@ -153,6 +156,7 @@ def threshold_deck(run, code_sets):
         for k in range(16):
             lines.append(f"meas dc level{k} when v(xdut.xarray.amp{k})={vdd / 2}")
             lines.append(f'echo "level {index} {k} $&level{k}"')
+        lines.append("rusage all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
