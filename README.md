@@ -275,8 +275,7 @@ A trial code is applied at a falling edge, the comparator latches at the next ri
 
 After the last decision of comparator 15 the flag is set and cal falls, and valid rises 4 cycles later.
 A wake raises valid at the 9th falling edge after en, within the specification's ten clocks.
-The system runs under Results are from revision 4e035d5, before the first two trials of each search got their extra cycle, so they show a calibration of 108 cycles.
-The system bench at tt on both samples at revision 4225134 (`signoff sim signoff/gumflash.toml system --corner tt`, extracted array) gave valid_us = 1.4087 and calibration_cycles = 140.07 on each, and then stopped without figures, because its sine record starts at sample 116, which now falls inside the calibration, where the input sampling switches do not switch.
+The system bench's sine starts five cycles after valid, so its timeline follows the calibration's length (Simulation cost).
 
 ### Logic bench
 
