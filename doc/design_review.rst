@@ -180,7 +180,7 @@ Findings 18 and 19 are not built yet and stand in signoff/pending.
      - serious
      - No equal-area rule. Each comparator's M1 length and M3 width come from dc sweeps of lone first stages at tt, ss and ff against the replicas' windows (gumflash/sizing.py), with M1 0.84 µm wide, M2 1.0 by 0.2 µm and M3 0.5 µm long, and the bus capacitance and σVt are booked in the README (First stages).
      - Sizing search, trim bench, array bench, speed bench
-     - At revision e5c834d, schematic: mid-code thresholds within −2.5 to +1.3 mV of target at tt and within 17.1 mV at ss and ff, trim steps of 0.443, 0.446 and 0.465 LSB and reaches of 95.9, 93.7 and 96.1 mV at tt, ss and ff. On the extraction the bus grew from 112 to 141 fF at tt and g fell to 0.889 at tt and 0.877 at ff, and the untrimmed error is 37.4 to 79.4 mV against 90 mV.
+     - At revision 1494c31, schematic: mid-code thresholds within −6.3 to +4.7 mV of target at tt and within 19.6 mV at ss and ff, trim steps of 0.444, 0.450 and 0.469 LSB and reaches of 96.1, 94.2 and 96.8 mV at tt, ss and ff. On the extraction the bus grew from 112 to 140 fF at tt and g fell to 0.890 at tt and 0.877 at ff, and the untrimmed error is 37.6 to 82.5 mV against 90 mV.
    * - 17
      - A larger M3 slows Vcal, so an 8-code trial may not have settled at its decision.
      - serious
@@ -192,7 +192,7 @@ Findings 18 and 19 are not built yet and stand in signoff/pending.
      - serious
      - Not built. The fine comparators' gain stage is now 0.15 µm long with a 0.63 µm pmos, which is faster but still drives the flop directly without an auto-zeroed stage.
      - Decision bench on nominal devices at tt, ss and ff
-     - Schematic, nominal devices, comparators 1, 8 and 15: +0.23, −1.17 and +0.91 mV at tt, −4.91, −3.28 and −2.73 mV at ss, +4.60, +1.15 and +0.12 mV at ff, against +2.79, +1.45 and +2.71 mV at tt and +28.9, +26.0 and +16.6 mV at ss with the resized first stages and the former gain stage. Not met.
+     - Decision bench at revision 1494c31, schematic, nominal devices, comparators 1, 8 and 15: +0.23, −1.17 and +0.91 mV at tt, −4.91, −3.28 and −2.73 mV at ss, +4.60, +1.15 and +0.12 mV at ff, against +2.79, +1.45 and +2.71 mV at tt and +28.9, +26.0 and +16.6 mV at ss with the resized first stages and the former gain stage. Not met.
    * - 19
      - The untrimmed early msb latch can fold Cs2 onto the bus while comparator 1 is trimmed.
      - serious
@@ -204,7 +204,7 @@ Findings 18 and 19 are not built yet and stand in signoff/pending.
      - moderate
      - The speed bench holds each lone first stage at its target level with M1's gate drive lowered by 3σ through a series source.
      - Speed bench at tt, ss and ff; row first_stage_speed at ss
-     - At revision e5c834d, schematic: the slowest fine first stage at ss cold runs at 0.44 GHz with 1.07 µA (comparator 4), every fine comparator at 0.95 to 1.11 µA, and the msb at 5.1 GHz. The first drawing's sizes gave 0.049 GHz at comparator 8.
+     - At revision 1494c31, schematic: the slowest fine first stage at ss cold runs at 0.67 GHz with 1.03 µA (comparator 4), every fine comparator at 0.87 to 1.09 µA, and the msb at 5.1 GHz. The first drawing's sizes gave 0.049 GHz at comparator 8.
 
 Trim reference
 --------------

@@ -19,7 +19,7 @@ PIN_GAIN = 0.872
 CORNER_NAMES = ("tt", "ss", "ff")
 # tt carries the fit, ss and ff keep the window
 WEIGHTS = {"tt": (1.0, 1.0), "ss": (0.5, 0.3), "ff": (0.5, 0.3)}
-FINE = {"wp": 0.84, "wn": 1.0, "l2": 0.2, "l3": 0.5, "fingers": 1, "fingers3": 2}
+FINE = {"wp": 0.84, "wn": 1.0, "l2": 0.2, "l3": 0.5, "fingers": 1, "fingers3": 2, "wgn": 0.42, "wgp": 0.63, "lg": 0.15}
 MSB = {"wp": 3.36, "wn": 4.0, "l2": 0.2, "l3": 0.5, "fingers": 4, "fingers3": 8, "wgn": 1.0, "wgp": 2.0, "lg": 0.15}
 # the kit's shortest lvt pmos; below it the width grows instead
 LP_MIN = 0.35

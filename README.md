@@ -94,11 +94,11 @@ The array is 14356 µm² with 1268 fF of extracted wiring capacitance, has no DR
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed threshold error, limit 90 mV | 72.24, 47.11 mV | 79.38, 37.41 mV | 78.17, 63.34 mV |
-| bus capacitance, switches open | 140.9, 140.8 fF | 135.3, 135.2 fF | 142.3, 142.2 fF |
-| charge-sharing gain from the extracted capacitances | 0.889, 0.889 | 0.902, 0.903 | 0.877, 0.877 |
+| untrimmed threshold error, limit 90 mV | 62.00, 43.90 mV | 37.63, 55.80 mV | 82.46, 44.96 mV |
+| bus capacitance, switches open | 140.2, 140.8 fF | 134.2, 137.1 fF | 141.7, 142.0 fF |
+| charge-sharing gain from the extracted capacitances | 0.890, 0.889 | 0.903, 0.901 | 0.877, 0.877 |
 
-The figures are from `signoff run signoff/cmp_array.toml` at revision e5c834d, on the extracted array, with the two mismatch samples in each cell. The clean-clone CI run at revision 4e035d5, with the first stages of the first drawing, gave 53.29 and 57.72 mV at tt, 51.24 and 49.45 mV at ss and 81.41 and 62.20 mV at ff, a bus of 104 to 115 fF and a charge-sharing gain of 0.897 to 0.923. The larger M1 and M2 of the present first stages add about 28 fF to the bus, and the gain stays above the 0.87 that the linearity stacks assume at every corner. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
+The figures are from `signoff run signoff/cmp_array.toml` at revision 1494c31, on the extracted array, with the two mismatch samples in each cell. The clean-clone CI run at revision 4e035d5, with the first stages of the first drawing, gave 53.29 and 57.72 mV at tt, 51.24 and 49.45 mV at ss and 81.41 and 62.20 mV at ff, a bus of 104 to 115 fF and a charge-sharing gain of 0.897 to 0.923. The larger M1 and M2 of the present first stages add about 28 fF to the bus, and the gain stays above the 0.87 that the linearity stacks assume at every corner. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
 
 `make crossings-extracted` runs the same bench at every trim code on the extraction, with both mismatch samples, and prints the trim bench's figures from it. It was run at revision 5a33efc, whose drawing differs from the present one only in two devices of each sampling switch, which no DC threshold sees, though the extracted devices then drew their own mismatch.
 
@@ -138,15 +138,15 @@ M3's gate does not load the bus, so it can be longer than M2 for matching, with 
 The first cut's M3, a copy of M2 at 0.5 by 0.3 µm, ran down to 80 mV of overdrive and its step varied by 9 to 13% (σ) over 30 mismatch samples at tt, and the 1 µm long M3 that followed held the step's spread to 1.8 to 4.9% at ss but kept the first stages in weak inversion at ss cold.
 The msb has four fingers of a fine comparator's M1 and M2 and eight of its M3.
 
-Trim figures on nominal devices, from `signoff sim signoff/gumflash.toml trim` at revision e5c834d (schematic), the same bench that `make trim CORNER=tt|ss|ff` runs:
+Trim figures on nominal devices, from `signoff sim signoff/gumflash.toml trim` at revision 1494c31 (schematic), the same bench that `make trim CORNER=tt|ss|ff` runs:
 
 | Corner | Largest step, at the gate | Largest fine step, at the input | Smallest reach from mid code |
 |---|---|---|---|
-| tt | 0.443 LSB | 0.486 LSB | 95.85 mV |
-| ss | 0.446 LSB | 0.491 LSB | 93.70 mV |
-| ff | 0.465 LSB | 0.511 LSB | 96.14 mV |
+| tt | 0.444 LSB | 0.488 LSB | 96.08 mV |
+| ss | 0.450 LSB | 0.494 LSB | 94.20 mV |
+| ff | 0.469 LSB | 0.516 LSB | 96.81 mV |
 
-The input-referred step divides by a charge-sharing gain of 0.91, so a step of 0.44 to 0.47 LSB at the gate is 0.49 to 0.51 LSB at the converter input, above the 0.47 LSB that the linearity stacks allow.
+The input-referred step divides by a charge-sharing gain of 0.91, so a step of 0.44 to 0.47 LSB at the gate is 0.49 to 0.52 LSB at the converter input, above the 0.47 LSB that the linearity stacks allow.
 
 At the crossings of the specification's ranges (`make -j4 crossings`, schematic) two rows miss, both on the msb.
 
@@ -210,31 +210,33 @@ The sizes come from dc sweeps of lone first stages at tt, ss and ff, not from a 
 For each comparator the search moves M1's length and M3's width until its threshold at mid code lies on its target and its window between codes 0 and 31 spans 206.25 mV at the gate, with tt weighted fully and ss and ff by half for the target and 0.3 for the span, against Vcal levels at which each ladder's replica sits on its three pins.
 Below the kit's shortest lvt pmos of 0.35 µm M1 widens instead, which only comparator 15 needs, and every length lies on a 10 nm grid, since 5 nm of M1 moves a threshold by 3 to 5 mV at these lengths.
 The low ladder's comparators run longer M1s, 0.8 to 0.96 µm, so that their thresholds at code 31 stay clear of the level where M3 no longer degenerates the first stage (doc/failures.rst).
-Distance of the mid-code threshold from its target at the gate and window span, from the search's last evaluation on nominal devices at revision e5c834d (schematic):
+The search ran with the former gain stage, 0.42 µm wide and 0.5 µm long, and at revision e5c834d its last evaluation put every mid-code threshold within −2.5 to +1.3 mV of its target at tt and within 17.1 mV at ss and ff.
+The present gain stage (The decision that calibration trims) moves each threshold by a few millivolts, and the same evaluation of the present comparators on nominal devices at revision 1494c31 (schematic) gives:
 
 | Corner | Distance from target | Span |
 |---|---|---|
-| tt | −2.5 to +1.3 mV | 202.1 to 214.1 mV |
-| ss | −17.1 to +17.1 mV | 205.9 to 212.2 mV |
-| ff | −11.7 to +14.8 mV | 198.5 to 213.8 mV |
+| tt | −6.3 to +4.7 mV | 202.9 to 213.6 mV |
+| ss | −19.6 to +18.8 mV | 206.1 to 212.2 mV |
+| ff | −9.5 to +11.0 mV | 199.6 to 212.6 mV |
 
 The distances at ss and ff grow with a comparator's distance from its ladder's replica, since a comparator with a shorter or longer M1 than the replica's follows process and temperature differently.
-They add to the mismatch in the array's untrimmed error, which is 37 to 79 mV against 90 mV on the extraction (Comparator array layout).
+They add to the mismatch in the array's untrimmed error, which is 37.6 to 82.5 mV against 90 mV on the extraction (Comparator array layout).
 
-The larger M1 and M2 add gate to the bus, 140.9 fF at tt against 112.2 fF, and the charge-sharing gain fell from 0.909 to 0.889 at tt and from 0.897 to 0.877 at ff, above the 0.87 that the linearity stacks assume.
+The larger M1 and M2 add gate to the bus, 140.2 fF at tt against 112.2 fF, and the charge-sharing gain fell from 0.909 to 0.890 at tt and from 0.897 to 0.877 at ff, above the 0.87 that the linearity stacks assume.
 From the kit's mismatch coefficients a fine comparator's M1 threshold spreads by 12.5 to 19.8 mV (σ) and M2's by 12.2 mV, against 16.8 to 26.2 mV and 14.1 mV in the first drawing, and the untrimmed spread is measured by `make trim-samples`.
 
 The speed bench (`signoff sim signoff/gumflash.toml speed`) holds each lone first stage at its target level with M1's gate drive lowered by 3σ of its threshold through a source in series with its gate, servos Vcal so that the slice sits at its threshold there, and takes the current through M1 from an operating point and the unity-gain frequency at x from an ac analysis.
 Its figure at ss is the row first_stage_speed of the project's configuration, at least 0.3 GHz.
-Figures from that bench at revision e5c834d (schematic):
+Figures from that bench at revision 1494c31 (schematic):
 
 | Corner | Fine comparators' current | Fine comparators' unity-gain frequency | msb current | msb unity-gain frequency |
 |---|---|---|---|---|
-| tt | 4.60 to 8.71 µA | 0.81 to 1.93 GHz | 19.8 µA | 19.6 GHz |
-| ss | 0.95 to 1.11 µA | 0.44 to 0.76 GHz | 5.8 µA | 5.1 GHz |
-| ff | 9.25 to 20.2 µA | 1.08 to 2.61 GHz | 37.5 µA | 24.0 GHz |
+| tt | 4.54 to 8.29 µA | 1.03 to 3.35 GHz | 19.8 µA | 19.6 GHz |
+| ss | 0.87 to 1.09 µA | 0.67 to 1.12 GHz | 5.8 µA | 5.1 GHz |
+| ff | 9.14 to 19.5 µA | 1.30 to 4.47 GHz | 37.5 µA | 24.0 GHz |
 
 The slowest at ss is comparator 4, whose M1 is the longest on the high ladder.
+With the former 0.5 µm gain stage loading x, the same bench at revision e5c834d gave 0.44 to 0.76 GHz at ss.
 
 ## Sequencer
 
