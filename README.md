@@ -353,6 +353,22 @@ The bootstrapped sampling switch's turn-off charge on Cs1 is cancelled by a 6 fF
 
 The early msb latch reads amp0 through an inverter of the msb's gain stage sizes, which switches where amp0 is held, so that it resolves 0.7 ns after sampling.
 
+With the resized first stages the decision bench on the schematic array and nominal devices gives the figures below, in mV at the gate (`make decision CORNER=tt|ss|ff`).
+The msb and the early latch are from revision e5c834d, and comparators 1, 8 and 15 from revision 1494c31, whose fine gain stage is 0.15 µm long with a 0.63 µm pmos.
+With e5c834d's gain stage, 0.42 µm wide and 0.5 µm long, comparators 1, 8 and 15 decided +2.79, +1.45 and +2.71 mV off at tt and +28.89, +25.97 and +16.64 mV at ss, since that stage had not left the preset's kick behind by the latch clock.
+A pmos of 0.84 µm in the short gain stage gave +0.07, −1.49 and +0.68 mV at tt and −6.22, −4.25 and −2.91 mV at ss.
+
+| Comparator | tt | ss | ff |
+|---|---|---|---|
+| msb | +2.47 | −0.24 | not run |
+| early msb latch, 0.7 ns after sampling | −0.99 | +0.66 | not run |
+| 1 | +0.23 | −4.91 | +4.60 |
+| 8 | −1.17 | −3.28 | +1.15 |
+| 15 | +0.91 | −2.73 | +0.12 |
+
+None of the fine comparators meets the 0.75 mV that the linearity stacks allow at every corner, and the gain stage still drives the flop directly, so the stages after the first neither reach a gain of 100 at the latch instant nor start from their own switching points.
+The table below is the drawn array's and the schematic's before the resizing.
+
 The clocked decision less the dc threshold, in mV at the gate, from the decision bench at revision dc9453d with every Vcal at mid code and nominal devices, on the schematic array (`make decision CORNER=tt|ss|ff`) and on the drawn array's extraction (`--array`):
 
 | Comparator | tt, schematic | tt, drawn | ss, schematic | ss, drawn | ff, schematic | ff, drawn |
