@@ -431,3 +431,10 @@ The drawing rounded M1's length
 M1 lengths of 0.425, 0.445 and 0.365 µm from the fit were drawn at 0.43, 0.45 and 0.37 µm, and LVS failed on the length.
 At these lengths 5 nm moves a threshold by 3 to 5 mV, so each length is now on the 10 nm grid with M3's width refitted.
 Comparator 15's M1 at 0.955 µm wide brought its well within 0.34 µm of the nmos diffusion (diff/tap.9), so it is 0.91 µm wide with M3 at 6.75 µm instead.
+
+The resized first stages doubled the step's spread
+--------------------------------------------------
+
+Over ten mismatch samples at ss the trim step of each comparator spread by 4.0 to 7.6% (σ) at revision 1494c31, against 1.8 to 4.9% with the first drawing's comparators and a budget of 3%, and the smallest reach fell from 73.4 to 65.7 mV.
+M3 is now 0.5 µm long, against 1 µm before, so that its gate stays small behind the trim mux, and σR/R of a device near its threshold grows as its length shrinks at the same resistance.
+M3's length was not varied on its own, so this cause is inferred, and the step's spread stays open.

@@ -157,27 +157,28 @@ At the crossings of the specification's ranges (`make -j4 crossings`, schematic)
 | tt, −40 C | 0.483 LSB | 96.49 mV | |
 | tt, 85 C | 0.470 LSB | 97.21 mV | |
 
-Over ten mismatch samples at ss (`make trim-samples`, schematic) the untrimmed threshold at mid code spreads by 9.1 to 23 mV (σ) per comparator against a budget of 12.5 mV, the mean step's spread is 1.8 to 4.9% against 3%, the largest step is 0.572 LSB and the smallest reach 73.4 mV, so all three budgets are missed by some comparators.
+Over ten mismatch samples at ss (`make trim-samples` at revision 1494c31, schematic) the untrimmed threshold at mid code spreads by 9.1 to 23.9 mV (σ) per comparator against a budget of 12.5 mV, the mean step's spread is 4.0 to 7.6% against 3%, the largest step is 0.539 LSB and the smallest reach 65.7 mV, so all three budgets are missed by some comparators.
+The same run with the first drawing's comparators, whose M3 was 1 µm long, gave 9.1 to 23 mV, 1.8 to 4.9%, 0.572 LSB and 73.4 mV, so the step's spread about doubled. The likely cause is M3's length, halved to 0.5 µm, which was not checked on its own (doc/failures.rst).
 Thresholds are at the gate relative to vcm, and σ is taken over the ten samples.
 
 | Comparator | Mid-code threshold, mean | Untrimmed σ | Mean step | Step σ | Largest step | Smallest reach |
 |---|---|---|---|---|---|---|
-| msb | 26.88 mV | 12.86 mV | 6.558 mV | 1.84% | 8.327 mV | 77.91 mV |
-| 1 | 24.16 mV | 18.22 mV | 6.354 mV | 2.68% | 7.955 mV | 74.53 mV |
-| 2 | 36.61 mV | 15.67 mV | 6.165 mV | 2.50% | 8.056 mV | 73.44 mV |
-| 3 | 35.59 mV | 14.73 mV | 6.116 mV | 1.83% | 8.026 mV | 74.08 mV |
-| 4 | 94.22 mV | 18.76 mV | 6.844 mV | 4.24% | 8.439 mV | 90.12 mV |
-| 5 | 97.08 mV | 9.10 mV | 6.780 mV | 2.68% | 8.365 mV | 93.50 mV |
-| 6 | 98.65 mV | 16.76 mV | 6.654 mV | 2.89% | 8.140 mV | 92.38 mV |
-| 7 | 113.32 mV | 10.63 mV | 6.564 mV | 3.22% | 7.891 mV | 90.81 mV |
-| 8 | 116.78 mV | 14.87 mV | 6.355 mV | 4.86% | 7.915 mV | 84.44 mV |
-| 9 | 116.91 mV | 13.69 mV | 6.556 mV | 4.11% | 8.438 mV | 87.45 mV |
-| 10 | 143.31 mV | 23.01 mV | 6.741 mV | 3.57% | 8.283 mV | 91.08 mV |
-| 11 | 149.80 mV | 10.41 mV | 6.834 mV | 3.18% | 8.347 mV | 94.27 mV |
-| 12 | 173.58 mV | 18.02 mV | 6.878 mV | 2.95% | 8.360 mV | 95.91 mV |
-| 13 | 192.66 mV | 21.87 mV | 7.033 mV | 4.09% | 8.713 mV | 95.03 mV |
-| 14 | 201.37 mV | 22.23 mV | 7.082 mV | 3.34% | 8.810 mV | 96.42 mV |
-| 15 | 221.26 mV | 20.55 mV | 7.167 mV | 3.31% | 8.933 mV | 98.32 mV |
+| msb | 30.28 mV | 10.25 mV | 6.346 mV | 4.04% | 7.768 mV | 84.03 mV |
+| 1 | 30.22 mV | 9.93 mV | 6.223 mV | 4.62% | 7.744 mV | 81.21 mV |
+| 2 | 45.94 mV | 18.57 mV | 6.135 mV | 5.36% | 7.870 mV | 78.50 mV |
+| 3 | 44.81 mV | 10.29 mV | 6.132 mV | 4.52% | 7.503 mV | 79.90 mV |
+| 4 | 94.42 mV | 21.35 mV | 6.048 mV | 6.19% | 7.677 mV | 70.64 mV |
+| 5 | 98.85 mV | 16.02 mV | 6.092 mV | 5.08% | 7.801 mV | 70.81 mV |
+| 6 | 104.54 mV | 23.89 mV | 6.072 mV | 7.18% | 7.871 mV | 65.68 mV |
+| 7 | 121.74 mV | 9.14 mV | 6.098 mV | 6.72% | 7.829 mV | 67.70 mV |
+| 8 | 131.79 mV | 11.54 mV | 6.043 mV | 7.58% | 7.868 mV | 67.77 mV |
+| 9 | 128.71 mV | 13.75 mV | 6.077 mV | 7.61% | 8.312 mV | 68.30 mV |
+| 10 | 147.33 mV | 14.80 mV | 6.202 mV | 6.00% | 8.039 mV | 68.96 mV |
+| 11 | 149.61 mV | 15.68 mV | 6.130 mV | 6.66% | 8.076 mV | 67.80 mV |
+| 12 | 168.52 mV | 21.01 mV | 6.078 mV | 6.19% | 8.144 mV | 66.67 mV |
+| 13 | 181.09 mV | 16.86 mV | 6.226 mV | 6.95% | 8.189 mV | 68.53 mV |
+| 14 | 190.98 mV | 21.78 mV | 6.233 mV | 4.96% | 8.295 mV | 71.27 mV |
+| 15 | 203.32 mV | 19.87 mV | 6.225 mV | 7.01% | 8.414 mV | 67.73 mV |
 
 ## Power-down and wake
 
