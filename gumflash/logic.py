@@ -10,12 +10,17 @@ CASES = ROOT / "tests/cases"
 TIMEOUT_S = 300
 
 
+def summary_line(pattern, log, bench):
+    """The two counts of a bench's one summary line."""
+    found = re.findall(pattern, log, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{bench} printed no single summary line")
+    return tuple(int(value) for value in found[0])
+
+
 def bench_summary(log):
     """Checks and failures from the self-checking bench's summary line."""
-    found = re.findall(r"^checks (\d+), failures (\d+)$", log, re.M)
-    if len(found) != 1:
-        raise ValueError("the logic bench printed no single summary line")
-    checks, failures = (int(value) for value in found[0])
+    checks, failures = summary_line(r"^checks (\d+), failures (\d+)$", log, "the logic bench")
     if checks == 0 or failures > checks:
         raise ValueError(f"the logic bench's summary reads {checks} checks and {failures} failures")
     # the bench prints only its first failures, so the lines can number fewer but never more
@@ -27,10 +32,7 @@ def bench_summary(log):
 
 def reset_summary(log):
     """Unknown output bits from the reset test's summary line."""
-    found = re.findall(r"^reset_unknowns (\d+) of (\d+)$", log, re.M)
-    if len(found) != 1:
-        raise ValueError("the reset test printed no single summary line")
-    unknowns, bits = (int(value) for value in found[0])
+    unknowns, bits = summary_line(r"^reset_unknowns (\d+) of (\d+)$", log, "the reset test")
     if bits == 0 or unknowns > bits:
         raise ValueError(f"the reset test's summary reads {unknowns} of {bits} bits")
     return unknowns

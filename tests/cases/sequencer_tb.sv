@@ -275,6 +275,14 @@ module sequencer_tb;
     #2;
   endtask
 
+  // a reset pulse clears the trims that the model expects
+  task automatic pulse_reset();
+    rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    for (int k = 0; k < COMPARATORS; k++)
+      expected_trim[k] = 5'd0;
+  endtask
+
   // one calibration from its first edge, checked at every edge; it stops early
   // when abort_edge is reached, leaving en to the caller
   task automatic follow_calibration(string what, int abort_edge, output int edges);
@@ -408,10 +416,7 @@ module sequencer_tb;
 
     // calibration aborted by en in mid-search, then restarted
     en = 1'b0;
-    rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-    for (int k = 0; k < COMPARATORS; k++)
-      expected_trim[k] = 5'd0;
+    pulse_reset();
     polarity = 1.0;
     when_clock_low(3);
     en = 1'b1;
@@ -428,10 +433,7 @@ module sequencer_tb;
     calibrate("restart after abort");
 
     // reset and abort in the last slot, where the search is one decision from done
-    rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-    for (int k = 0; k < COMPARATORS; k++)
-      expected_trim[k] = 5'd0;
+    pulse_reset();
     polarity = 1.0;
     follow_calibration("calibration aborted in its last slot", FINISH_EDGE - 1, edges);
     en = 1'b0;
@@ -443,19 +445,13 @@ module sequencer_tb;
     calibrate("restart after the last slot");
 
     // en falls after the last search but before valid, so the next en only wakes
-    rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-    for (int k = 0; k < COMPARATORS; k++)
-      expected_trim[k] = 5'd0;
+    pulse_reset();
     polarity = -1.0;
     follow_calibration("calibration stopped while settling", FINISH_EDGE + 1, edges);
     sleep_and_wake("wake after settling was cut", 6);
 
     // reset in mid-search with en high
-    rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-    for (int k = 0; k < COMPARATORS; k++)
-      expected_trim[k] = 5'd0;
+    pulse_reset();
     follow_calibration("calibration reset in mid-search", 40, edges);
     rst_n = 1'b0;
     #1;
