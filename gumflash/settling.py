@@ -16,8 +16,8 @@ HOLD_CYCLES = 5
 ALTERNATIONS = 6
 # a hold whose last two decisions differ by more than this has not settled
 HOLD_TOLERANCE = 0.005e-3
-# the kickback input's distance from the slice's dc threshold, four LSB at the gate
-KICK_SWING = 0.0625
+# the input's distance from the slice's dc threshold, four LSB at the gate
+SWING = 0.0625
 # clk is at its midpoint on each edge, with these transitions
 CLOCK_EDGE = 100e-12
 # A kit flip-flop on clk_seq switches 0.9 ns after clk falls at ss cold. The sequencer's trim register
@@ -75,18 +75,18 @@ def last_trial(resistance):
     return int(odd[np.argmax(resistance[odd])])
 
 
-def reference_level(levels, last):
-    """An input that the search to last leaves within its last step: half a step below the threshold at last.
+def trial_inputs(levels, trials):
+    """Each trial's input, a swing from the dc threshold at its code on the side that the search to its last trial needs.
 
-    The threshold falls as the code rises.
+    A trial above the last is dropped, so its input lies above the threshold, and the rest lie below. Near the
+    threshold a trial could decide otherwise than the hold of its code, and the two would then differ by the
+    decision's own kickback rather than by settling.
     """
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
-        raise ValueError("reference_level needs a threshold at all 32 codes")
-    below = levels[last + 1] if last + 1 < CODES else 2 * levels[last] - levels[last - 1]
-    if below >= levels[last]:
-        raise ValueError(f"the threshold does not fall from code {last} to the next")
-    return (levels[last] + below) / 2
+        raise ValueError("trial_inputs needs a threshold at all 32 codes")
+    last = trials[-1].code
+    return tuple(float(levels[trial.code] + (SWING if trial.code > last else -SWING)) for trial in trials)
 
 
 def chosen_slices():
@@ -201,7 +201,7 @@ class Plan:
     start: int
     trials: tuple
     slot: int
-    reference: float
+    inputs: tuple
     threshold: float
     quiet: float
 
@@ -210,6 +210,12 @@ class Plan:
         hold = self.slot + SLOT_EDGES
         return ([(self.slot + trial.applied, trial.code) for trial in self.trials]
                 + [(hold + index * HOLD_CYCLES, trial.code) for index, trial in enumerate(self.trials)])
+
+    def input_changes(self):
+        """Each trial's input from the tracking phase after the decision before it, and again through its hold."""
+        hold = self.slot + SLOT_EDGES
+        return ([(at(self.slot + before.decided) + INPUT_DELAY, value) for before, value in zip(self.trials, self.inputs[1:])]
+                + [(at(hold + index * HOLD_CYCLES - 0.5) + INPUT_DELAY, value) for index, value in enumerate(self.inputs)])
 
     def settled(self, index):
         """The rising edge that ends the hold of trial index's code."""
@@ -237,7 +243,7 @@ def slots(slices):
 
 def kick_levels(plan, first):
     """The input of each kickback sample, high and low in turn, from sample first on."""
-    return [(first + index, plan.threshold + (KICK_SWING if index % 2 == 0 else -KICK_SWING))
+    return [(first + index, plan.threshold + (SWING if index % 2 == 0 else -SWING))
             for index in range(2 * ALTERNATIONS)]
 
 
@@ -284,7 +290,7 @@ def transient_deck(run, plans, loads):
             lines.append(f"vselect{k}_{bit} select{k}_{bit} 0 {pwl(vdd * (plan.start >> bit & 1), changes)}")
         lines.append(mux(k, [f"select{k}_{bit}" for bit in range(BITS)]))
         samples = kick_levels(plan, kick)
-        level = pwl(plan.reference, [(at(n - 0.5) + INPUT_DELAY, value) for n, value in samples])
+        level = pwl(plan.inputs[0], plan.input_changes() + [(at(n - 0.5) + INPUT_DELAY, value) for n, value in samples])
         if k == 0:
             lines.append(f"vinput0 in0 0 {level}")
             lines.append(f"xslice0 in0 vcal0 phi_l msb_preset out0 amp0 vdd vss cmp_slice {plan.params}")
@@ -354,6 +360,8 @@ def evaluate(t, waves, plan, kick, vdd):
         return list(sample(t, out, [at(edge + 0.5) - 0.2e-9 for edge in edges]) > vdd / 2)
 
     decisions = read([plan.slot + trial.decided for trial in plan.trials])
+    if decisions != read([plan.settled(index) for index in range(BITS)]):
+        raise spice.SimulationError(f"slice {plan.slice}: a trial decided otherwise than the hold of its code")
     kickback = {}
     for name, first in (("conversion", kick), ("calibration", kick + ALTERNATIONS)):
         edges = [first + index + 0.5 for index in range(ALTERNATIONS)]
@@ -381,8 +389,8 @@ def main():
     for column, (k, params) in enumerate(slices.items()):
         levels, vcal = table["level"][:, column], table["vcal"][:, column]
         last = last_trial(resistance[:, array_dc.ladder_of(k)])
-        plans.append(Plan(k, params, start_code(vcal), tuple(search(last)), placed[k],
-                          reference_level(levels, last), levels[last], vcal[last]))
+        trials = tuple(search(last))
+        plans.append(Plan(k, params, start_code(vcal), trials, placed[k], trial_inputs(levels, trials), levels[last], vcal[last]))
     kick = kick_start(plans)
     probes = probed(slices)
     taps = [table["vcal"][:, list(slices).index(probes[ladder])] for ladder in range(len(array_dc.LADDERS))]
@@ -400,11 +408,10 @@ def main():
     for plan, result in zip(plans, results):
         k = plan.slice
         path = " ".join(str(trial.code) for trial in plan.trials)
-        at_dc = " ".join("1" if trial.code > plan.trials[-1].code else "0" for trial in plan.trials[:-1])
+        wanted = " ".join("1" if trial.code > plan.trials[-1].code else "0" for trial in plan.trials)
         print(f"slice {k}: from code {plan.start} through {path}, "
               f"{resistance[plan.trials[-1].code, array_dc.ladder_of(k)] / 1e3:.2f} kOhm at the last trial")
-        print(f"slice {k}: decisions {' '.join(str(int(d)) for d in result.decisions)}, "
-              f"where dc thresholds give {at_dc} and either on the last trial")
+        print(f"slice {k}: decisions {' '.join(str(int(d)) for d in result.decisions)}, the inputs ask for {wanted}")
         for index, error in enumerate(result.errors):
             print(f"slice{k}_trial{index + 1}_mv = {error * 1e3:.4f}")
         for name, errors in result.kickback.items():

@@ -90,12 +90,28 @@ def test_a_missing_value_fails(function):
         function(values[:31])
 
 
-def test_reference_level_lies_half_a_step_below():
+def test_trial_inputs_take_the_side_the_search_needs():
     levels = 0.95 - 0.006 * np.arange(32)
-    assert settling.reference_level(levels, 25) == pytest.approx(levels[25] - 0.003)
-    assert settling.reference_level(levels, 31) == pytest.approx(levels[31] - 0.003)
+    trials = settling.search(25)
+    inputs = settling.trial_inputs(levels, trials)
+    # 16 and 24 are kept, 28 and 26 dropped, and the last trial keeps its bit
+    sides = [np.sign(value - levels[trial.code]) for trial, value in zip(trials, inputs)]
+    assert sides == [-1, -1, 1, 1, -1]
+    assert abs(inputs[2] - levels[28]) == pytest.approx(settling.SWING)
     with pytest.raises(ValueError):
-        settling.reference_level(levels[::-1], 25)
+        settling.trial_inputs(levels[:31], trials)
+
+
+def test_each_input_is_in_place_before_its_sampling_edge():
+    plan = plan_for_test()
+    changes = sorted(plan.input_changes())
+    # after the decision before it, and before the falling edge that samples what the trial decides
+    for (time, _), before, trial in zip(changes, plan.trials, plan.trials[1:]):
+        assert settling.at(plan.slot + before.decided) < time < settling.at(plan.slot + trial.decided - 0.5)
+    holds = changes[len(plan.trials) - 1:]
+    assert [value for _, value in holds] == list(plan.inputs)
+    for index, (time, _) in enumerate(holds):
+        assert settling.at(plan.settled(index) - settling.HOLD_CYCLES) < time < settling.at(plan.settled(index) - settling.HOLD_CYCLES + 0.5)
 
 
 def test_slices_on_one_ladder_search_in_turn():
@@ -127,7 +143,7 @@ def test_instants_follow_phi_l():
         settling.instants(rises, [settling.at(12.5)])
 
 
-def synthetic(plan, kick, alternate=True):
+def synthetic(plan, kick, alternate=True, trial_high=False):
     """Waveforms of one slice: Vcal with a known error at each trial and kickback in the runs, as a transient would write them."""
     stop = settling.at(kick + 2 * settling.ALTERNATIONS + 1)
     t = np.linspace(0, stop, int(stop / 10e-12) + 1)
@@ -139,6 +155,7 @@ def synthetic(plan, kick, alternate=True):
         vcal[hold] = settled
         window = (t >= settling.at(plan.slot + trial.decided - 0.5)) & (t < settling.at(plan.slot + trial.decided + 0.5))
         vcal[window] = settled + 1e-6 * (index + 1)
+        out[window] = VDD if trial_high and index == 2 else 0.0
     for index in range(2 * settling.ALTERNATIONS):
         high = index % 2 == 0 if alternate else True
         window = (t >= settling.at(kick + index)) & (t < settling.at(kick + index + 1))
@@ -148,7 +165,9 @@ def synthetic(plan, kick, alternate=True):
 
 
 def plan_for_test():
-    return settling.Plan(15, "w3=6.75 l3=0.5", 0, tuple(settling.search(25)), settling.LEAD_CYCLES, 1.0, 1.0, 0.58)
+    trials = tuple(settling.search(25))
+    inputs = settling.trial_inputs(1.2 - 0.006 * np.arange(32), trials)
+    return settling.Plan(15, "w3=6.75 l3=0.5", 0, trials, settling.LEAD_CYCLES, inputs, 1.05, 0.58)
 
 
 def test_evaluate_reads_each_trial_against_its_hold():
@@ -166,6 +185,14 @@ def test_a_slice_that_does_not_alternate_fails():
     plan = plan_for_test()
     kick = settling.kick_start([plan])
     t, waves = synthetic(plan, kick, alternate=False)
+    with pytest.raises(spice.SimulationError):
+        settling.evaluate(t, waves, plan, kick, VDD)
+
+
+def test_a_trial_that_decides_otherwise_than_its_hold_fails():
+    plan = plan_for_test()
+    kick = settling.kick_start([plan])
+    t, waves = synthetic(plan, kick, trial_high=True)
     with pytest.raises(spice.SimulationError):
         settling.evaluate(t, waves, plan, kick, VDD)
 
