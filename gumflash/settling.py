@@ -305,6 +305,7 @@ def transient_deck(run, plans, loads):
             lines.append(f"bbus{k} in{k} 0 v = {vcm} + v(phi_f)/{vdd}*(v(level{k}) - {vcm})")
             lines.append(f"xslice{k} in{k} vcal{k} phi_l preset out{k} amp{k} vdd vss cmp_slice {plan.params}")
     probes = ["v(phi_l)"] + [f"v(vcal{plan.slice})" for plan in plans] + [f"v(out{plan.slice})" for plan in plans]
+    # Vcal moves fast at the rise of phi_l, and a 50 ps step moved the later trials' errors by up to 0.8 mV at ss
     lines += [".save " + " ".join(probes), ".control", f"tran 10p {stop:.4e} 0 100p",
               "wrdata waveforms.txt " + " ".join(probes), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

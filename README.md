@@ -227,6 +227,38 @@ The decision bench holds every Vcal with an ideal source, but in the converter V
 Over the sine record of the signoff run in CI at revision 383a945 the largest peak-to-peak ripple of Vcal within one clock period is 5 to 13 mV on the fine comparators and 39 mV on the msb at tt (sample 1), and 9 to 16 mV and 42 mV at ff (sample 1), and that ripple changes each threshold with the input.
 The clocked offset stays open with inl, dnl and missing_codes.
 
+The settling bench (`signoff sim signoff/gumflash.toml settling`) measures Vcal settling against its budget on the schematic coarse ladders and trim muxes with the comparators that load Vcal most, the msb and its dummy on the low ladder and comparators 3 and 15, the fine comparators with the largest M3 on each ladder.
+clock_gen and the array's preset gates clock them, and the phases drive none of the array's other loads.
+Each comparator's mux steps from code 0 (31 at ff, where that step is the larger) through a whole search to the odd code where the mux and ladder present their highest resistance, code 25 (23 for comparator 15 at tt).
+Each trial code is applied and decided on the sequencer's edges, and the selects switch 0.9 ns after clk falls, as a kit flip-flop on clk_seq did at ss cold in a hand run of clock_gen and that flip-flop.
+The two comparators on the low ladder search one after the other.
+A trial's error is Vcal at the rise of phi_l that latches its decision, against Vcal at the same point once its code has been held for five cycles.
+Each trial's input lies 62.5 mV from the dc threshold at its code, on the side that the search needs, so that the trial and its hold decide alike and differ only by settling.
+The other thirteen muxes hold code 0, as after reset, and load each tap with the capacitance that an ac analysis gives for them.
+In hand runs at ss without that load a switching mux's select edges moved its whole ladder about three times as far, and with the thirteen muxes simulated in place of the capacitors each error at ss moved by at most 0.007 mV (the ss deck of revision 04150c9, whose inputs sat near the threshold, run by hand).
+A fine comparator's bus is an ideal source that follows phi_f from vcm.
+For kickback the code stays at the last trial while the input steps 62.5 mV above and below the dc threshold on alternate cycles, first with the dummy's input mirrored as in conversion and then held at vcm as in calibration, and the figure is Vcal at the last high and low decisions against its operating point at that code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| largest error of the first two trials, an extra cycle each | 0.024 mV | 0.008 mV | 0.048 mV |
+| largest error of the later trials, half a clock each (vcal_error_mv) | 1.168 mV | 0.668 mV | 1.063 mV |
+| largest error of a fine comparator | 0.527 mV | 0.654 mV | 0.544 mV |
+| msb kickback in conversion, high and low decision | −3.14, −3.31 mV | −4.05, −3.96 mV | −3.99, −3.52 mV |
+| msb kickback in calibration, high and low decision | −4.34, −2.23 mV | −4.38, −0.77 mV | −4.39, −2.24 mV |
+| largest kickback of any comparator (kickback_mv) | 4.34 mV | 4.38 mV | 4.39 mV |
+| CPU time of the run | 183 s | 207 s | 156 s |
+
+The figures are from `signoff sim signoff/gumflash.toml settling --corner tt|ss|ff` at revision 27296ac (schematic).
+The first two trials meet the 0.1 mV budget at every corner, and the later trials miss it at every corner, the msb's third trial (four codes) most.
+Their codes reach the mux 0.9 ns after clk falls, and in the same hand run at ss cold the msb's preset released 0.77 ns after clk fell, so the msb evaluates while its Vcal still moves.
+With the input half a trim step below the last trial's threshold instead (revision 04150c9), the msb's third trial at tt decided low although the input lay 16 mV above its dc threshold at that code, and so did the first decision of the hold of that code.
+The kickback figure is the error at the instant of a decision, and it holds the decision's own kick.
+In conversion the dummy's opposite decision leaves the msb's Vcal 3.1 to 4.1 mV below its operating point either way, while in calibration, with the dummy at vcm, a high decision pulls it 2.1 to 3.6 mV further down than a low one.
+Halving the transient's largest time step to 50 ps, on the ss deck of the same revision run by hand, moved the first two trials' errors by at most 0.003 mV and the later trials' by up to 0.8 mV, where comparator 3's third trial went from −0.43 to +0.37 mV and the msb's third from −0.67 to −0.59 mV.
+The later figures are therefore good only to some tenths of a millivolt. At 50 ps the msb's third and fifth trials and all three of comparator 3's still miss the budget, while comparator 15's and the msb's fourth meet it.
+No row holds Vcal settling yet, since the bench misses the budget.
+
 ## Simulation cost
 
 One system run is a 2.08 µs transient of the whole converter (calibration, a 32-sample sine, power-down, wake and a 32-sample ramp) and four DC sweeps of its thresholds.
@@ -253,6 +285,7 @@ These run outside CI:
 | `make -j8 crossings-extracted` | the array bench at every trim code on the drawn array's extraction, both samples, at the same four crossings |
 | `make trim-samples` | the trim bench over ten mismatch samples at ss |
 | `make decision CORNER=tt` | each comparator's clocked decision against its dc threshold |
+| `signoff sim signoff/gumflash.toml settling --corner ss` | Vcal settling through a trim search and kickback after alternate decisions |
 | `python3 -m gumflash.decision --corner tt --array build/extracted/cmp_array.spice` | the same on the drawn array, after `signoff extract signoff/cmp_array.toml cmp_array` |
 | `python3 doc/trim_curves.py TT SS FF` | draws doc/trim_curves.png from three trim runs' folders (needs matplotlib) |
 | `make layout` | draws the comparator array in Magic into build/layout/cmp_array.gds, with its schematic for LVS |
