@@ -438,3 +438,10 @@ The resized first stages doubled the step's spread
 Over ten mismatch samples at ss the trim step of each comparator spread by 4.0 to 7.6% (σ) at revision 1494c31, against 1.8 to 4.9% with the first drawing's comparators and a budget of 3%, and the smallest reach fell from 73.4 to 65.7 mV.
 M3 is now 0.5 µm long, against 1 µm before, so that its gate stays small behind the trim mux, and σR/R of a device near its threshold grows as its length shrinks at the same resistance.
 M3's length was not varied on its own, so this cause is inferred, and the step's spread stays open.
+
+The system bench's dc sweeps stalled at ff
+------------------------------------------
+
+With the resized comparators the four dc sweeps of the system bench took 350 to 380 CPU-seconds at tt and ss but 1131 at ff on sample 2, and on sample 1 they ran past the bench's own limit of 20 minutes while other runs shared the machine, so that run gave no figures.
+The log of sample 2's sweeps shows 93 points at which Newton's method failed and ngspice fell back to dynamic gmin stepping, against 12 at tt.
+The limits of the sweeps and of the whole bench are now 45 and 120 minutes, which costs CPU time but no figure, and the cause of the failed points is not found yet.

@@ -163,7 +163,7 @@ def threshold_deck(run, code_sets):
 
 def thresholds(run, folder, code_sets):
     """Gate-level thresholds (volts) and Vcal of every slice, one row a code set."""
-    log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=20)
+    log = spice.run(threshold_deck(run, code_sets), folder, "thresholds", minutes=45)
     shape = (len(code_sets), 16)
     return spice.echoed(log, "level", shape, "thresholds"), spice.echoed(log, "vcal", shape, "thresholds")
 
@@ -194,7 +194,7 @@ def main():
     library.unlink(missing_ok=True)
     library.symlink_to(spice.ROOT / "build/cosim/sequencer.so")
     started = simulator_cpu_s()
-    log = spice.run(deck(run), folder, "system", minutes=50)
+    log = spice.run(deck(run), folder, "system", minutes=70)
     print(f"transient_cpu_s = {simulator_cpu_s() - started:.1f}")
     times, columns = spice.table(folder / "signals.txt", SIGNALS)
     half = vdd / 2
