@@ -180,7 +180,7 @@ Findings 18 and 19 are not built yet and stand in signoff/pending.
      - serious
      - No equal-area rule. Each comparator's M1 length and M3 width come from dc sweeps of lone first stages at tt, ss and ff against the replicas' windows (gumflash/sizing.py), with M1 0.84 µm wide, M2 1.0 by 0.2 µm and M3 0.5 µm long, and the bus capacitance and σVt are booked in the README (First stages).
      - Sizing search, trim bench, array bench, speed bench
-     - At revision 1494c31, schematic: mid-code thresholds within −6.3 to +4.7 mV of target at tt and within 19.6 mV at ss and ff, trim steps of 0.444, 0.450 and 0.469 LSB and reaches of 96.1, 94.2 and 96.8 mV at tt, ss and ff. On the extraction the bus grew from 112 to 140 fF at tt and g fell to 0.890 at tt and 0.877 at ff, and the untrimmed error is 37.6 to 82.5 mV against 90 mV.
+     - At revision 1494c31, schematic: mid-code thresholds within −6.3 to +4.7 mV of target at tt and within 19.6 mV at ss and ff, trim steps of 0.444, 0.450 and 0.469 LSB and reaches of 96.1, 94.2 and 96.8 mV at tt, ss and ff. On the extraction the bus grew from 112 to 140 fF at tt and g from the extracted capacitances fell to 0.890 at tt and 0.877 at ff, while the system bench measures 0.838 at tt and 0.811 at ff, below the 0.87 budget. The untrimmed error is 37.6 to 82.5 mV against 90 mV.
    * - 17
      - A larger M3 slows Vcal, so an 8-code trial may not have settled at its decision.
      - serious

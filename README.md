@@ -98,7 +98,7 @@ The array is 14356 µm² with 1268 fF of extracted wiring capacitance, has no DR
 | bus capacitance, switches open | 140.2, 140.8 fF | 134.2, 137.1 fF | 141.7, 142.0 fF |
 | charge-sharing gain from the extracted capacitances | 0.890, 0.889 | 0.903, 0.901 | 0.877, 0.877 |
 
-The figures are from `signoff run signoff/cmp_array.toml` at revision 1494c31, on the extracted array, with the two mismatch samples in each cell. The clean-clone CI run at revision 4e035d5, with the first stages of the first drawing, gave 53.29 and 57.72 mV at tt, 51.24 and 49.45 mV at ss and 81.41 and 62.20 mV at ff, a bus of 104 to 115 fF and a charge-sharing gain of 0.897 to 0.923. The larger M1 and M2 of the present first stages add about 28 fF to the bus, and the gain stays above the 0.87 that the linearity stacks assume at every corner. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
+The figures are from `signoff run signoff/cmp_array.toml` at revision 1494c31, on the extracted array, with the two mismatch samples in each cell. The clean-clone CI run at revision 4e035d5, with the first stages of the first drawing, gave 53.29 and 57.72 mV at tt, 51.24 and 49.45 mV at ss and 81.41 and 62.20 mV at ff, a bus of 104 to 115 fF and a charge-sharing gain of 0.897 to 0.923. The larger M1 and M2 of the present first stages add about 28 fF to the bus. The extracted devices draw their mismatch afresh when the extraction changes, and why each sample's figure moved was not looked into. The array bench takes Vcal at mid code from the schematic coarse ladder and trim mux at the same corner, sweeps the bus with every switch open, and compares each comparator's DC threshold with its calibration target at the gate, the fine tap level times the charge-sharing gain that the extracted Cs1 node and bus capacitances give. The locked row holds its samples at tt only, so the configuration adds its own row with the same limit at every corner. Outside CI, on the first drawing at revision 330a291, the bench met the row at ff and 1.71 V, ss and 1.89 V and tt and 85 C, with at most 70.65 mV; at tt and −40 C sample 1 gave 44.93 mV and sample 2's sweep did not finish (doc/failures.rst).
 
 `make crossings-extracted` runs the same bench at every trim code on the extraction, with both mismatch samples, and prints the trim bench's figures from it. It was run at revision 5a33efc, whose drawing differs from the present one only in two devices of each sampling switch, which no DC threshold sees, though the extracted devices then drew their own mismatch.
 
@@ -225,7 +225,7 @@ The present gain stage (The decision that calibration trims) moves each threshol
 The distances at ss and ff grow with a comparator's distance from its ladder's replica, since a comparator with a shorter or longer M1 than the replica's follows process and temperature differently.
 They add to the mismatch in the array's untrimmed error, which is 37.6 to 82.5 mV against 90 mV on the extraction (Comparator array layout).
 
-The larger M1 and M2 add gate to the bus, 140.2 fF at tt against 112.2 fF, and the charge-sharing gain fell from 0.909 to 0.890 at tt and from 0.897 to 0.877 at ff, above the 0.87 that the linearity stacks assume.
+The larger M1 and M2 add gate to the bus, 140.2 fF at tt against 112.2 fF, and the charge-sharing gain from the extracted capacitances fell from 0.909 to 0.890 at tt and from 0.897 to 0.877 at ff. The gain that the system bench measures from its folded samples, which also holds the switches' charge, fell further, from 0.878 to 0.838 at tt and from 0.847 to 0.811 at ff, below the 0.87 that the linearity stacks assume (Results).
 From the kit's mismatch coefficients a fine comparator's M1 threshold spreads by 12.5 to 19.8 mV (σ) and M2's by 12.2 mV, against 16.8 to 26.2 mV and 14.1 mV in the first drawing, and the untrimmed spread is measured by `make trim-samples`.
 
 The speed bench (`signoff sim signoff/gumflash.toml speed`) holds each lone first stage at its target level with M1's gate drive lowered by 3σ of its threshold through a source in series with its gate, servos Vcal so that the slice sits at its threshold there, and takes the current through M1 from an operating point and the unity-gain frequency at x from an ac analysis.
