@@ -186,7 +186,7 @@ Findings 18 and 19 are not built yet and stand in signoff/pending.
      - serious
      - The first two trials of each search wait an extra cycle, so calibration takes 140 cycles.
      - Logic bench checks the trim code at every edge against a settling model; a short bench at ss cold of Vcal at each decision instant
-     - The logic bench and the 140-cycle sequencer are in this revision; the settling bench's figures are in the README (The decision that calibration trims).
+     - Settling bench at revision 27296ac, schematic: the first two trials settle within 0.024, 0.008 and 0.048 mV at tt, ss and ff, but the msb's third trial, a 4-code step in half a clock, is 1.168, 0.668 and 1.063 mV off, and the kickback through M3's gate after alternate decisions is 4.4 mV. Not met; the later trials need more time or a faster mux.
    * - 18
      - A gain stage copied from the flop's input inverter matches it only on nominal devices, and the chain's gain at the latch instant is about 9.
      - serious

@@ -392,7 +392,7 @@ With mismatch the gap between the two switching points varies from slice to slic
 A second gain inverter and a dummy on amp were tried and did not help (doc/failures.rst).
 The decision bench holds every Vcal with an ideal source, but in the converter Vcal is the trim mux's output, 10 to 23 kΩ with little more than M3's gate on it, and each first stage's swing couples back through M3's gate.
 Over the sine record of the signoff run in CI at revision 383a945 the largest peak-to-peak ripple of Vcal within one clock period is 5 to 13 mV on the fine comparators and 39 mV on the msb at tt (sample 1), and 9 to 16 mV and 42 mV at ff (sample 1), and that ripple changes each threshold with the input.
-The clocked offset stays open with inl, dnl and missing_codes.
+The clocked offset stays open with inl and dnl.
 
 The settling bench (`signoff sim signoff/gumflash.toml settling`) measures Vcal settling against its budget on the schematic coarse ladders and trim muxes with the comparators that load Vcal most, the msb and its dummy on the low ladder and comparators 3 and 15, the fine comparators with the largest M3 on each ladder.
 clock_gen and the array's preset gates clock them, and the phases drive none of the array's other loads.
