@@ -23,37 +23,40 @@ It is the pulse digitizer of a duty-cycled optical proximity and time-of-flight 
 
 The system bench runs the whole converter at transistor level with the sequencer cosimulated, at each corner for the two fixed mismatch samples that signoff draws, and sweeps the DC thresholds on the same converter instance at the codes that the sequencer left.
 The comparator array in it is the extraction of the drawn array (capacitance only), and the ladders, muxes and clock generator are their schematics.
-The table below is from the clean-clone CI run at revision 4e035d5, with the two samples in each cell. The clean-clone CI run at revision eab87ec, which changed only documents, printed the same figures, and the CPU times are from it, since other runs shared the machine during the first.
+The table below is from the clean-clone CI run at revision f11f7cd, with the two samples in each cell.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 28.68, 26.56 dB | 3.84, 12.76 dB | 28.93, 32.82 dB |
-| worst code error, sine and ramp | ≤ 1 code | 1, 2 | 15, 10 | 1, 1 |
-| enable to first valid code | ≤ 2.0 µs | 1.089, 1.089 µs | 1.089, 1.089 µs | 1.089, 1.089 µs |
-| calibration length |  | 108, 108 cycles | 108, 108 cycles | 108, 108 cycles |
-| INL after trim, endpoint fit | ≤ 0.6 LSB | 0.72, 1.06 | 6.65, 3.34 | 1.04, 0.54 |
-| DNL after trim | ≤ 0.6 LSB | 1.20, 1.15 | 4.01, 2.41 | 1.00, 0.63 |
-| missing codes after trim | 0 | 1, 2 | 9, 4 | 1, 0 |
-| INL before trim, all codes 16 |  | 1.17, 1.76 | 1.08, 1.98 | 1.35, 1.53 |
-| offset after trim |  | 0.22, 0.20 LSB | 4.92, 5.84 LSB | −0.08, −0.31 LSB |
-| gain error after trim |  | −0.015, −0.014 | −0.328, −0.390 | 0.005, 0.021 |
-| threshold error 100 ns after wake | ≤ 1 LSB | 0.25, 0.26 LSB | 0.15, 0.14 LSB | 0.32, 0.30 LSB |
-| threshold error at the first valid decision |  | 0.25, 0.25 LSB | 0.15, 0.14 LSB | 0.32, 0.31 LSB |
-| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.190, 1.201 mW | 0.704, 0.707 mW | 2.006, 2.026 mW |
-| power-down current | ≤ 2 µA at tt | 0.62, 0.62 µA | 0.56, 0.55 µA | 17.34, 17.18 µA |
-| vcm shift, calibration to conversion |  | −0.48, −0.47 mV | −0.11, −0.15 mV | −0.92, −0.92 mV |
-| charge-sharing gain g (budget 0.87) |  | 0.878, 0.878 | 0.909, 0.921 | 0.847, 0.848 |
-| code 15 width, dc / clocked |  | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.37 / 0.00 LSB |
-| code 16 width, dc / clocked |  | 0.67 / 0.66, 0.00 / 0.00 LSB | 0.00 / 0.00, 0.00 / 0.00 LSB | 0.86 / 0.83, 1.04 / 1.00 LSB |
-| CPU time of the run, CI at eab87ec |  | 32.4, 32.3 min | 32.3, 32.9 min | 34.6, 35.2 min |
+| SNDR, 32-sample sine at 46.9 MHz | ≥ 28 dB at tt | 30.46, 28.75 dB | 22.50, 22.47 dB | 31.23, 28.75 dB |
+| worst code error, sine and ramp | ≤ 1 code | 1, 1 | 3, 3 | 1, 1 |
+| enable to first valid code | ≤ 2.0 µs | 1.409, 1.409 µs | 1.409, 1.409 µs | 1.409, 1.409 µs |
+| calibration length |  | 140, 140 cycles | 140, 140 cycles | 140, 140 cycles |
+| INL after trim, endpoint fit | ≤ 0.6 LSB | 0.27, 0.47 | 1.16, 1.46 | 0.59, 0.82 |
+| DNL after trim | ≤ 0.6 LSB | 0.37, 0.55 | 1.41, 1.91 | 0.81, 1.04 |
+| missing codes after trim | 0 | 0, 0 | 0, 0 | 0, 0 |
+| INL before trim, all codes 16 |  | 1.98, 1.66 | 2.77, 1.76 | 1.94, 1.19 |
+| offset after trim |  | −0.20, 0.05 LSB | 0.68, 0.62 LSB | 0.02, 0.13 LSB |
+| gain error after trim |  | 0.014, −0.003 | −0.045, −0.041 | −0.001, −0.009 |
+| threshold error 100 ns after wake | ≤ 1 LSB | 0.36, 0.33 LSB | 0.20, 0.20 LSB | 0.38, 0.40 LSB |
+| threshold error at the first valid decision |  | 0.36, 0.33 LSB | 0.20, 0.21 LSB | 0.38, 0.40 LSB |
+| conversion power, fine ladder off | ≤ 3.0 mW at tt | 1.420, 1.436 mW | 0.803, 0.802 mW | 2.475, 2.496 mW |
+| power-down current | ≤ 2 µA at tt | 0.59, 0.61 µA | 0.54, 0.56 µA | 17.85, 17.77 µA |
+| vcm shift, calibration to conversion |  | −0.54, −0.56 mV | −0.21, −0.26 mV | −0.98, −1.01 mV |
+| charge-sharing gain g (budget 0.87) |  | 0.838, 0.837 | 0.891, 0.890 | 0.812, 0.810 |
+| code 15 width, dc |  | 1.10, 0.85 LSB | 2.31, 2.79 LSB | 0.64, 0.39 LSB |
+| code 15 width, clocked |  | 0.66, 0.38 LSB | 1.91, 2.38 LSB | 0.16, 0.00 LSB |
+| code 16 width, dc |  | 1.05, 1.22 LSB | 1.15, 1.92 LSB | 1.81, 2.02 LSB |
+| code 16 width, clocked |  | 1.02, 1.18 LSB | 1.12, 1.90 LSB | 1.75, 1.97 LSB |
+| CPU time of the run |  | 39.1, 38.7 min | 38.9, 41.0 min | 54.2, 49.7 min |
 
-At tt the drawn array misses main_typical on sample 2 with 26.56 dB. The CI run at revision 54c6ab4, with the fold and reset switches doubled but before the sampling switches' bootstrap was mended, gave 29.46 and 27.94 dB, a worst code error of 1 and 1 and INL 0.63 and 1.26 LSB at tt, and the signoff run at revision 049c199, before both, gave 25.88 and 26.91 dB. The schematic array gave 28.61 and 31.76 dB in the CI run at revision 383a945.
-Each extracted device draws its own mismatch, and a change to the drawing renumbers the devices and so redraws every sample, so the two samples at one revision are not the same two at another. The untrimmed error of the array at ff sample 1 moved from 54.41 to 81.31 mV between revisions 758b473 and 54c6ab4 with no comparator changed, and the move of main_typical between 54c6ab4 and 4e035d5 is of the same kind until more samples are run.
-The converter still does not convert at ss. The reference switch's bootstrap started so slowly on the extraction that Cs1 followed its source only in the last part of the tracking phase, which wider xhold_n and xconnect devices in every sampling switch now mend (doc/failures.rst), and sample 2 went from 1.88 to 12.76 dB. The fine comparators, the msb and the early latch still decide 16 to 34 mV from their dc thresholds at ss cold, at the edge of the decision bench's search, so the trim search cannot centre them.
-At ff INL is 1.04 and 0.54 LSB, against 0.64 and 0.46 LSB at revision 049c199, with one missing code on sample 1.
-Conversion power is the analog part alone, because the sequencer has no synthesised netlist yet. It rose from 0.904 mW on the schematic array to 1.190 mW, with the drawn array's wiring, its stronger fold and preset gates and its wider switches.
+At tt the converter meets every row on both samples, with SNDR of 30.46 and 28.75 dB, INL of 0.27 and 0.47 LSB, DNL of 0.37 and 0.55 LSB, no missing code and a worst code error of 1. The clean-clone CI run at revision 4e035d5, before the first stages were resized and the fine gain stage shortened, gave 28.68 and 26.56 dB and INL of 0.72 and 1.06 LSB there.
+At ss the converter now converts, with SNDR of 22.50 and 22.47 dB against 3.84 and 12.76 dB before, no missing code and a worst code error of 3, but INL of 1.16 and 1.46 LSB and DNL of 1.41 and 1.91 LSB still miss. On nominal devices the fine comparators decide up to 4.9 mV from their dc thresholds at ss (The decision that calibration trims), and the later trials of each search read a Vcal that has not settled (settling bench), so the search does not centre them. Code 15 is 2.31 and 2.79 LSB wide at ss.
+At ff INL is 0.59 and 0.82 LSB and DNL 0.81 and 1.04 LSB, with no missing code.
+Conversion power is the analog part alone, since the sequencer's power from the stock flow (1.3 mW at tt) is not yet added (sequencer_power in signoff/pending). It rose from 1.190 to 1.420 and 1.436 mW at tt with the larger first stages and the shorter gain stages.
+The charge-sharing gain that the bench measures from its folded samples fell from 0.878 to 0.838 at tt and from 0.847 to 0.811 at ff with the larger first stages on the bus, below the 0.87 that the linearity stacks assume.
 The clocked code widths take each slice's clocked threshold as the middle of the two DC thresholds that bound its search, so they hold only where the search ended inside its window.
-In the same run the drift bench, which calibrates by a DC search on nominal schematic devices, gives INL 0.20 LSB and DNL 0.23 LSB at tt and 27 C, and 0.50 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
+Each extracted device draws its own mismatch, and a change to the drawing renumbers the devices and so redraws every sample, so the two samples at one revision are not the same two at another.
+In the same run the drift bench, which calibrates by a DC search on nominal schematic devices, gives INL 0.21 LSB and DNL 0.33 LSB at tt and 27 C, and 0.38 LSB of INL at 85 C with the same codes (stretch row inl_hot, limit 0.8 LSB).
 Every unmet row and the reason for it is in signoff/pending.
 
 Comparator thresholds at the gate relative to vcm, from the system bench at tt, mismatch sample 1, in the same run (mV).
@@ -61,22 +64,22 @@ The residual is the DC threshold after trim less its ideal level, in LSB at the 
 
 | Comparator | Before trim (code 16) | Trim code | After trim | Residual after trim | Clocked offset |
 |---|---|---|---|---|---|
-| msb | 13.6 | 19 | −6.2 | −0.39 LSB | 6.3 |
-| 1 | 9.2 | 14 | 22.3 | +0.62 LSB | −8.0 |
-| 2 | 29.3 | 20 | 3.8 | −1.72 LSB | 24.0 |
-| 3 | 69.3 | 21 | 37.8 | −0.25 LSB | 3.9 |
-| 4 | 72.7 | 20 | 44.9 | −0.73 LSB | 10.6 |
-| 5 | 95.3 | 19 | 74.7 | +0.45 LSB | −5.4 |
-| 6 | 44.8 | 10 | 83.3 | +0.07 LSB | −0.4 |
-| 7 | 112.3 | 19 | 93.1 | −0.21 LSB | 3.5 |
-| 8 | 132.3 | 20 | 106.8 | −0.22 LSB | 3.5 |
-| 9 | 148.3 | 21 | 116.3 | −0.52 LSB | 7.7 |
-| 10 | 148.0 | 18 | 134.9 | −0.17 LSB | 2.9 |
-| 11 | 164.2 | 18 | 150.8 | −0.01 LSB | 0.7 |
-| 12 | 225.4 | 26 | 158.2 | −0.47 LSB | 7.0 |
-| 13 | 227.4 | 24 | 173.4 | −0.36 LSB | 5.5 |
-| 14 | 250.6 | 25 | 189.3 | −0.20 LSB | 3.4 |
-| 15 | 209.7 | 17 | 202.9 | −0.22 LSB | 3.6 |
+| msb | 19.4 | 19 | 0.3 | +0.02 LSB | −0.3 |
+| 1 | 33.1 | 19 | 14.1 | +0.08 LSB | −0.5 |
+| 2 | 28.7 | 16 | 28.7 | +0.19 LSB | −1.9 |
+| 3 | 68.2 | 20 | 43.4 | +0.31 LSB | −3.6 |
+| 4 | 82.7 | 21 | 51.9 | −0.04 LSB | 0.9 |
+| 5 | 103.7 | 22 | 67.2 | +0.13 LSB | −1.3 |
+| 6 | 94.6 | 18 | 82.5 | +0.30 LSB | −3.6 |
+| 7 | 119.8 | 20 | 95.2 | +0.27 LSB | −3.1 |
+| 8 | 132.1 | 20 | 107.6 | +0.22 LSB | −2.4 |
+| 9 | 142.5 | 20 | 118.7 | +0.06 LSB | −0.4 |
+| 10 | 179.2 | 24 | 129.8 | −0.09 LSB | 1.6 |
+| 11 | 180.0 | 22 | 144.2 | +0.02 LSB | 0.1 |
+| 12 | 223.7 | 27 | 157.3 | +0.01 LSB | 0.3 |
+| 13 | 224.5 | 25 | 169.6 | −0.05 LSB | 1.1 |
+| 14 | 200.0 | 18 | 187.8 | +0.34 LSB | −4.0 |
+| 15 | 223.8 | 20 | 199.1 | +0.20 LSB | −2.2 |
 
 The trim search sets the clocked decision, not the DC threshold, so each slice's DC threshold after trim lies off its target by its clocked offset, and that offset, not the trim, still limits INL and DNL (see The decision that calibration trims).
 
@@ -445,6 +448,7 @@ Device bypass cut the transient's load time by a quarter at nearly the same time
 Saving only the amp and Vcal nodes in the threshold deck left every figure and every Newton iteration as they were and cut the deck's peak memory from 2.36 to 1.71 GB.
 A two-pass DC sweep, every eighth grid point first and then only the grid points about each crossing, was tried on four code sets and dropped. The coarse pass took about 20 Newton iterations a point against 5 on the 0.5 mV grid, so it alone cost 40% of a whole sweep, and in the fine pass the steps from one crossing's points to the next did not converge from the point before, so ngspice found a new operating point at each by gmin stepping, until one failed gmin and source stepping and fell back to a transient operating point.
 The thresholds reach the bench through echo, which prints six significant digits, so a threshold above 1 V is read to 10 µV, and reading a crossing any other way can change the last printed digits of the thresholds and residuals.
+The clean-clone CI run at revision f11f7cd, with the 140-cycle calibration and the resized comparators, took 290.9 CPU-minutes in about 64 minutes of wall time on 8 cores, over the budget of 240. Its system runs took 38.7 to 41.0 CPU-minutes at tt and ss and 54.2 and 49.7 at ff, where the dc sweeps alone took 1346 and 1136 CPU-seconds against 378 to 403 at tt and ss (doc/failures.rst), the gumflash configuration 277.7 and the array's 12.8.
 In the clean-clone CI run at revision eab87ec, with the 108-cycle calibration, on the extracted array, each system run took 32.3 to 35.2 CPU-minutes (32.4 and 32.3 at tt), of which the transient took 26.8 to 28.1 (27.3 at tt, sample 1) and the DC sweeps the rest. The six took 199.7 CPU-minutes, the gumflash configuration 209.7 and the array's 14.4, and the whole CI 224.6 CPU-minutes in 40.5 minutes of wall time on 8 cores, within the budget of 240. The CI run at revision 4e035d5 printed the same figures but took 263.5 CPU-minutes, because four runs of the array bench shared the machine, and the run at revision 54c6ab4 took 231.4 with two. The CI run at revision 758b473, before the fold and reset switches doubled, took 207.9 CPU-minutes, with 28.8 to 36.5 per system run.
 Before, the CI run at revision 383a945 on the schematic array took 199.2 CPU-minutes, with 30.2 and 30.3 per system run at tt, and the clean-clone run at revision 330a291 took 345.3 on a machine about 1.5 times slower. A 150 ns probe of the system deck took 275 s on the schematic array and 282 s on the extracted one.
 A clean-clone CI run of the first cut took 470 CPU-minutes.
