@@ -20,6 +20,11 @@ def slice_sizes():
     return [found[name] for name in order]
 
 
+def parameters(params):
+    """A slice's instance parameters, key=value words, as numbers."""
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", params)}
+
+
 LADDERS = ("coarse_ladder", "coarse_ladder_low")
 # the msb and comparators 1 to 3 trim on the low ladder
 LOW_SLICES = range(4)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import array_dc, spice
+from . import array_dc, reference, spice
 
 PERIOD = 10e-9
 CODES = 32
@@ -101,15 +101,14 @@ def chosen_slices():
 
 
 def parameters(params):
-    found = {key: float(value) for key, value in (word.split("=") for word in params.split())}
+    found = array_dc.parameters(params)
     if not {"w3", "l3"} <= found.keys():
         raise spice.SimulationError(f"a slice in spice/cmp_array.spice lacks w3 or l3: {params}")
     return found
 
 
 def supplies(vdd):
-    return [f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vladder ladder_onb 0 0",
-            f"vcm_source vcm_s 0 {vdd / 2}", "rvcm vcm_s vcm 50", f"vref_source vref_s 0 {vdd / 2 + 0.25}", "rvref vref_s vref 50"]
+    return reference.ladder_lines(vdd) + ["vladder ladder_onb 0 0"]
 
 
 def ladders():

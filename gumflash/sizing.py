@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drift, spice
+from . import array_dc, drift, spice
 
 NAMES = ["msb"] + [str(k) for k in range(1, 16)]
 # the msb and comparators 1 to 3 trim on the low ladder, whose replica is comparator 2
@@ -30,7 +30,6 @@ START = {"msb": (0.96, 21.2), "1": (0.91, 5.41), "2": (0.85, 5.5), "3": (0.8, 5.
 STEP = np.log(1.04)
 # effective M1 length and total M3 width kept within these, for a fine slice and for the msb
 BOUNDS = {"fine": ((0.3, 1.5), (3.0, 10.0)), "msb": ((0.3, 1.5), (12.0, 40.0))}
-SERVO_GAIN = 2000
 VCAL_GAIN = 200
 # keeps w3 off the wide branch that slices 10 to 15 otherwise jump to
 PRIOR = 0.5e-3
@@ -66,7 +65,7 @@ def deck(header, slice_netlist, vdd, candidates):
         ladder = "low" if name in LOW else "high"
         for j in range(3):
             node = f"c{i}_{j}"
-            lines.append(f"bin_{node} in_{node} 0 v = {clamp(f'{vcm} + {SERVO_GAIN}*({vcm} - v(amp_{node}))', vdd)}")
+            lines.append(f"bin_{node} in_{node} 0 v = {clamp(f'{vcm} + {array_dc.SERVO_GAIN}*({vcm} - v(amp_{node}))', vdd)}")
             lines.append(f"x{node} in_{node} vcal_{ladder}{j} clock clock out_{node} amp_{node} vdd vss cmp_slice {params}")
     lines += [".control", "op"]
     lines += [f'echo "vcal {k} {j} $&v(vcal_{ladder}{j})"' for k, ladder in enumerate(REFERENCES) for j in range(3)]
@@ -89,6 +88,12 @@ def evaluate(folder, corner, candidates):
     return spice.echoed(log, "level", (len(candidates), 3), "sizing"), vcal
 
 
+def evaluate_corners(folder, candidates):
+    """evaluate at tt, ss and ff at once, by corner."""
+    with ThreadPoolExecutor(len(CORNER_NAMES)) as pool:
+        return dict(zip(CORNER_NAMES, pool.map(lambda corner: evaluate(folder, corner, candidates), CORNER_NAMES)))
+
+
 def residuals(levels, corner, target):
     """Mid-code error and span error in mV, weighted by corner."""
     mid, span = WEIGHTS[corner]
@@ -106,9 +111,7 @@ def fit(folder, iterations):
         for name in names:
             for shift in (np.zeros(2), np.array([STEP, 0]), np.array([0, STEP])):
                 candidates.append((name, sizes(name, *np.exp(x[name] + shift))))
-        with ThreadPoolExecutor(len(CORNER_NAMES)) as pool:
-            results = dict(zip(CORNER_NAMES, pool.map(
-                lambda corner: evaluate(folder / f"step{iteration}", corner, candidates), CORNER_NAMES)))
+        results = evaluate_corners(folder / f"step{iteration}", candidates)
         for i, name in enumerate(names):
             k = NAMES.index(name)
             r = []
@@ -119,7 +122,7 @@ def fit(folder, iterations):
             base = np.concatenate([r[c, 0] for c in range(len(CORNER_NAMES))])
             jacobian = np.stack([np.concatenate([(r[c, p] - r[c, 0]) / STEP for c in range(len(CORNER_NAMES))])
                                  for p in (1, 2)], axis=1)
-            prior = PRIOR * np.log(np.exp(x[name][1]) / 6.0) * 1e3
+            prior = PRIOR * (x[name][1] - np.log(6.0)) * 1e3
             cost = base @ base + prior**2
             if cost < best[name][0]:
                 best[name] = (cost, base, jacobian, x[name])
@@ -140,9 +143,7 @@ def fit(folder, iterations):
 
 def report(folder, result):
     candidates = [(name, sizes(name, *result[name])) for name in NAMES]
-    with ThreadPoolExecutor(len(CORNER_NAMES)) as pool:
-        found = dict(zip(CORNER_NAMES, pool.map(lambda corner: evaluate(folder / "final", corner, candidates),
-                                                CORNER_NAMES)))
+    found = evaluate_corners(folder / "final", candidates)
     for corner in CORNER_NAMES:
         vcm = spice.CORNERS[corner]["vdd"] / 2
         target = drift.targets(vcm, PIN_GAIN)

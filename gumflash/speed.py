@@ -33,12 +33,8 @@ def weak_slice(netlist):
     return text.replace(device.group(0), f"{device.group(1)} gate1 {device.group(2)}")
 
 
-def parameters(params):
-    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", params)}
-
-
 def sigma_m1(params, coefficient):
-    p = {"wp": 0.42, "lp": 1.0, **parameters(params)}
+    p = {"wp": 0.42, "lp": 1.0, **array_dc.parameters(params)}
     return coefficient / np.sqrt(p["wp"] * p["lp"])
 
 
